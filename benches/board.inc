@@ -7,6 +7,13 @@ lfeed FEED VDD 1n
 rdamp FEED VDD 3
 .ends supply_feed
 
+* The AC and operating-point benches leave out the bond inductance, which matters only
+* above 100 MHz. Its zero-volt branch beside 3 ohm left Newton with no operating
+* point at some corners.
+.subckt supply_feed_dc SOURCE VDD
+rfeed SOURCE VDD 0.2
+.ends supply_feed_dc
+
 * HEADPHONE
 * 32 ohm and 50 uH with the 0.63 ohm shunt (Q of 2 at 1 kHz), 200 pF of cable,
 * all behind the 220 uF coupling capacitor.

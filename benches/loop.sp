@@ -6,7 +6,7 @@ loop gain at Rf and of the inner Miller loop, into both loads
 
 * SUPPLY
 vsupply source 0 {vdd}
-xfeed source vdd supply_feed
+xfeed source vdd supply_feed_dc
 vvddd vddd 0 {vddd}
 
 * RUN STATE
@@ -25,7 +25,7 @@ rdac dac in 50
 * Tian's probe, a series source and a shunt current source on the driving side,
 * at RF_TOP and at the inner Miller return. The source at the outer Miller return
 * only serves to hold it, and RF_TOP, at AC ground by superposition.
-xdut vdd vddd 0 in vref out rf_top inner outer bias_en_l amp_en_l clamp_l mikora_loops
+xdut vdd vdd vdd vdd vdd vdd vdd vdd vddd 0 in vref out rf_top inner outer bias_en_l amp_en_l clamp_l mikora_loops
 vrf out rf_top dc 0 ac 0
 irf 0 out dc 0 ac 0
 vinner out inner dc 0 ac 0
@@ -44,7 +44,7 @@ rshunt coil 0 0.63
 * Newton from zero finds no operating point at some corners: start it near the idle one
 .nodeset v(out)=1.5 v(load)=0 v(xdut.inn)=1.5
 .nodeset v(xdut.xcore.x)=1.0 v(xdut.xcore.pdrv)={vdd - 0.75} v(xdut.xcore.ndrv)=0.7
-.nodeset v(xdut.xcore.csp)={vdd - 0.3} v(xdut.xcore.csn)=0.3
+.nodeset v(xdut.xcore.xdrv.csp)={vdd - 0.3} v(xdut.xcore.csn)=0.3
 
 .control
 set wr_singlescale

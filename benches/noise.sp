@@ -6,7 +6,7 @@ output noise at the load, 20 Hz to 20 kHz
 
 * SUPPLY
 vsupply source 0 {vdd}
-xfeed source vdd supply_feed
+xfeed source vdd supply_feed_dc
 vvddd vddd 0 {vddd}
 
 * RUN STATE

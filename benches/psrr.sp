@@ -6,7 +6,7 @@ supply rejection of the whole amplifier in RUN
 
 * SUPPLY
 vsupply source 0 dc {vdd} ac 1
-xfeed source vdd supply_feed
+xfeed source vdd supply_feed_dc
 vvddd vddd 0 {vddd}
 
 * RUN STATE
@@ -39,7 +39,7 @@ echo "idle_load_mv = $&idle_load_mv"
 if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
   let vos_mv = (v(out) - 1.5) * 1e3
   echo "vos_mv = $&vos_mv"
-  ac dec 20 100 100k
+  ac dec 20 100 10meg
   set wr_singlescale
   set wr_vecnames
   wrdata psrr.txt v(vdd) v(load) v(xdut.xloops.xcore.pdrv)

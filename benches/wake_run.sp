@@ -6,7 +6,7 @@ operating point of RUN, the final values of the wake-up
 
 * SUPPLY
 vsupply source 0 {vdd}
-xfeed source vdd supply_feed
+xfeed source vdd supply_feed_dc
 vvddd vddd 0 {vddd}
 
 * RUN STATE

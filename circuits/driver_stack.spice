@@ -1,4 +1,4 @@
-.subckt driver_stack VDD VSS EN ENB IB X PDRV NDRV CSP CSN
+.subckt driver_stack VDD VSS EN ENB IB X PDRV NDRV CSN
 
 * BIAS
 xmb IB IB VDD VDD sg13_hv_pmos w=9u l=2u                 $ 10 uA reference
@@ -15,9 +15,9 @@ xmpoff VBPC EN VDD VDD sg13_hv_pmos w=1u l=0.4u
 * X PRECHARGE
 * While the bias runs and the stages are off, X is held at the gate voltage of a copy
 * of xmx at its idle 10 uA, so the loop starts from its own operating point. The bias
-* line IB therefore stays live with EN low.
-xmpre PRE IB VDD VDD sg13_hv_pmos w=9u l=2u               $ 10 uA, as xmx at idle
-xmpresw XR EN PRE VDD sg13_hv_pmos w=2u l=0.4u
+* line IB therefore stays live with EN low. The copy keeps its current in RUN: switched
+* off, XR floated and Newton lost the operating point at some corners.
+xmpre XR IB VDD VDD sg13_hv_pmos w=9u l=2u                $ 10 uA, as xmx at idle
 xmxr XR XR VSS VSS sg13_hv_nmos w=2u l=2u                 $ copy of xmx
 xmxsw X ENB XR VSS sg13_hv_nmos w=2u l=0.45u
 
@@ -35,6 +35,12 @@ xmo4 CSP D VDD VDD sg13_hv_pmos w=36u l=1u ng=4
 xmcp PDRV VBPC CSP VDD sg13_hv_pmos w=80u l=0.5u ng=8     $ cascode source takes the inner Miller current
 
 * NDRV STACK
-xmsn CSN VBN VSS VSS sg13_hv_nmos w=80u l=2u ng=8         $ 40 uA sink, matches the mirrored current
+xmsn CSN VBNF VSS VSS sg13_hv_nmos w=80u l=2u ng=8        $ 40 uA sink, matches the mirrored current
+
+* SINK FILTER
+* Bias current that moves with the supply enters the stack here, where the inner
+* Miller loop turns it into output voltage, so the sink's gate is filtered.
+xmrf VBN VDD VBNF VSS sg13_hv_nmos w=0.3u l=20u
+xcf VBNF VSS cap_cmim w=58u l=58u                        $ 5 pF
 xmcn NDRV VBNC CSN VSS sg13_hv_nmos w=40u l=0.5u ng=4
 .ends driver_stack

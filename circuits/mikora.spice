@@ -4,15 +4,17 @@
 .include level_shift.spice
 
 .subckt mikora VDD VDDD VSS IN VREF OUT BIAS_EN_L AMP_EN_L CLAMP_L
-xloops VDD VDDD VSS IN VREF OUT OUT OUT OUT BIAS_EN_L AMP_EN_L CLAMP_L mikora_loops
+xloops VDD VDD VDD VDD VDD VDD VDD VDD VDDD VSS IN VREF OUT OUT OUT OUT BIAS_EN_L AMP_EN_L CLAMP_L mikora_loops
 .ends mikora
 
 * The loop bench opens the feedback at RF_TOP and the Miller loops at INNER and OUTER.
-.subckt mikora_loops VDD VDDD VSS IN VREF OUT RF_TOP INNER OUTER BIAS_EN_L AMP_EN_L CLAMP_L
-xshift VDD VDDD VSS BIAS_EN_L AMP_EN_L CLAMP_L BIAS_EN BIAS_ENB AMP_EN AMP_ENB CLAMP CLAMPB level_shift
-xbias VDD VSS BIAS_EN BIAS_ENB IB_IN IB_DRV IB_AB IB_CM bias
-xcore VDD VSS AMP_EN AMP_ENB IB_IN IB_DRV IB_AB VREF INN OUT INNER OUTER core
-xcmbuf VDD VSS AMP_EN AMP_ENB IB_CM VREF VCMB cmbuf
+* The supply-path bench feeds each block from its own supply pin.
+.subckt mikora_loops VDD_BIAS VDD_IN VDD_DRV VDD_OUT VDD_CM VDD_SHIFT VDD_SWITCH VDD_CLAMP VDDD VSS
++ IN VREF OUT RF_TOP INNER OUTER BIAS_EN_L AMP_EN_L CLAMP_L
+xshift VDD_SHIFT VDDD VSS BIAS_EN_L AMP_EN_L CLAMP_L BIAS_EN BIAS_ENB AMP_EN AMP_ENB CLAMP CLAMPB level_shift
+xbias VDD_BIAS VSS BIAS_EN BIAS_ENB IB_IN IB_DRV IB_AB IB_CM bias
+xcore VDD_IN VDD_DRV VDD_OUT VSS AMP_EN AMP_ENB IB_IN IB_DRV IB_AB VREF INN OUT INNER OUTER core
+xcmbuf VDD_CM VSS AMP_EN AMP_ENB IB_CM VREF VCMB cmbuf
 
 * GAIN RESISTORS
 * Rin and Rf are four 2.5 kohm units each, interleaved in the layout.
@@ -30,13 +32,13 @@ xrf4 RF3 RFB VSS rppd w=2u l=19u
 * at 0 V cannot drain the coupling capacitor through Rf and Rin. The two switches
 * match, so the gain stays at exactly Rf/Rin.
 xswin_n RIN AMP_EN INN VSS sg13_hv_nmos w=12u l=0.45u ng=4
-xswin_p RIN AMP_ENB INN VDD sg13_hv_pmos w=24u l=0.4u ng=8
+xswin_p RIN AMP_ENB INN VDD_SWITCH sg13_hv_pmos w=24u l=0.4u ng=8
 xswf_n RFB AMP_EN INN VSS sg13_hv_nmos w=12u l=0.45u ng=4
-xswf_p RFB AMP_ENB INN VDD sg13_hv_pmos w=24u l=0.4u ng=8
+xswf_p RFB AMP_ENB INN VDD_SWITCH sg13_hv_pmos w=24u l=0.4u ng=8
 
 * OUTPUT CLAMP
 xclamp_n OUT CLAMP VCMB VSS sg13_hv_nmos w=12u l=0.45u ng=4      $ under 300 ohm with the PMOS, 1.3 to 1.7 V
-xclamp_p OUT CLAMPB VCMB VDD sg13_hv_pmos w=24u l=0.4u ng=8
+xclamp_p OUT CLAMPB VCMB VDD_CLAMP sg13_hv_pmos w=24u l=0.4u ng=8
 
 * REFERENCE FILTER
 xcref VREF VSS cap_cmim w=115u l=115u                           $ 20 pF against the 10 kohm feed
