@@ -103,6 +103,11 @@ PROBED = {"X": "X", "PDRV": "PDRV", "NDRV": "NDRV", "CSN": "CSN", "drv.CSP": "xd
 STRAP = 13.0
 STRAPPED = {"OUT", "VDD_OUT", "VSS"}
 SUPPLIES = {"VDD_IN", "VDD_DRV", "VDD_OUT", "VSS"}
+
+# X is the high-impedance node under the outer Miller capacitor. A few fF from it to VDD, or to a
+# node that follows VDD (the input mirror's gate, PDRV), cost PSRR at 20 kHz: its tracks run last
+# in each channel between VSS tracks, and its column lies beside the VSS column.
+GUARDED = "X"
 OUTPUT_PAIR = {"xout.xmp", "xout.xmn"}
 FINGER_STUB = 0.63  # 1.25 mA of two output fingers
 
@@ -131,26 +136,22 @@ ROWS = [
         ("VDD_OUT", units("xout.xmp", 2, 20)[:1] + units("xout.xmrpo") + units("xout.xmp", 2, 20)[1:]),
         ("VSS", units("xout.xmn", 2, 20)[:1] + units("xout.xmrno") + units("xout.xmn", 2, 20)[1:]),
     ]),
-    ("output bias, NMOS", [
+    ("driver and output bias, NMOS; driver, PMOS", [
         ("VSS", units("xout.xmabn") + units("xout.xmrnab") + units("xout.xmsd") + units("xout.xmrps")
-         + units("xout.xmsnoff") + units("xout.xmnpark")),
+         + units("xout.xmsnoff") + units("xout.xmnpark")
+         + units("xdrv.xmnd") + units("xdrv.xmpc") + units("xdrv.xmncd") + units("xdrv.xmnoff1")
+         + units("xdrv.xmnoff2") + units("xdrv.xmxr") + units("xdrv.xmxsw") + units("xdrv.xmx")
+         + units("xdrv.xmxen") + units("xdrv.xmsn") + units("xdrv.xmcn") + units("xdrv.xmrf")),
+        ("VDD_DRV", units("xdrv.xmb") + units("xdrv.xmbn") + units("xdrv.xmbc") + units("xdrv.xmpre")
+         + units("xdrv.xmpcd") + units("xdrv.xmpoff") + units("xdrv.xmdoff")
+         + pattern(["xdrv.xmo1", "xdrv.xmo2", "xdrv.xmd", "xdrv.xmo3", "xdrv.xmo4"], "ABCDEEDCBA", 2)
+         + units("xdrv.xmcp")),
     ]),
     ("output bias, PMOS", [
         ("VDD_OUT", units("xout.xmb") + units("xout.xmboff") + units("xout.xmrp1") + units("xout.xmrp2")
          + units("xout.xmroff") + units("xout.xmpark") + units("xout.xmr")),
         ("PDRV", units("xout.xmabp")),
         ("out.RPA", units("xout.xmrpab")),
-    ]),
-    ("driver, NMOS", [
-        ("VSS", units("xdrv.xmnd") + units("xdrv.xmpc") + units("xdrv.xmncd") + units("xdrv.xmnoff1")
-         + units("xdrv.xmnoff2") + units("xdrv.xmxr") + units("xdrv.xmxsw") + units("xdrv.xmx")
-         + units("xdrv.xmxen") + units("xdrv.xmsn") + units("xdrv.xmcn") + units("xdrv.xmrf")),
-    ]),
-    ("driver, PMOS", [
-        ("VDD_DRV", units("xdrv.xmb") + units("xdrv.xmbn") + units("xdrv.xmbc") + units("xdrv.xmpre")
-         + units("xdrv.xmpcd") + units("xdrv.xmpoff") + units("xdrv.xmdoff")
-         + pattern(["xdrv.xmo1", "xdrv.xmo2", "xdrv.xmd", "xdrv.xmo3", "xdrv.xmo4"], "ABCDEEDCBA", 2)
-         + units("xdrv.xmcp")),
     ]),
     ("input stage, NMOS", [
         ("VSS", units("xin.xmnd") + units("xin.xmpc") + units("xin.xmncd") + units("xin.xmnoff1")
@@ -195,6 +196,7 @@ class Core:
         self.cells = {}
         self.pins = []  # (channel, net, x, y of the lowest via, layer of the stub, width, strapped)
         self.tracks = {}  # (channel, net): (y, width)
+        self.shields = []  # (channel, y) of the VSS tracks beside X
         self.dy = 0.0  # rows are drawn from y = 0 and placed by this offset
 
     def box(self, layer, x0, y0, x1, y1):
@@ -330,35 +332,48 @@ def draw_row(core, channel, groups):
         kinds = {MOS[member[1][0] if member[0] == "dummy" else member[0]][0] for member in members}
         (kind,) = kinds
         well_taps(core, channel, kind, body, left, right - 0.3, -1.6, top)
-    return top + 1.4
+    return top + 1.4, x - 4.0
 
 
-def build():
-    core = Core()
-    y = 0.0
+def build(assigned=None):
+    """The rows and their channels; assigned gives each capacitor the channel that its plates join.
+    Returns the core and each row's bottom, channel top and right edge."""
+    core, y, rows = Core(), 0.0, []
     for index, (_name, groups) in enumerate(ROWS):
         core.dy = y + 2.6
-        height = draw_row(core, index, groups)
+        height, right = draw_row(core, index, groups)
         core.dy = 0.0
-        above = {net for device in CAPS for net in CAPACITORS[device][:2]} if index == len(ROWS) - 1 else set()
-        y = route_channel(core, index, y + 2.6 + height, above)
-    y = draw_caps(core, len(ROWS) - 1, y)
-    connect(core)
-    return core
+        above = {net for device, channel in (assigned or {}).items() if channel == index for net in CAPACITORS[device][:2]}
+        top = route_channel(core, index, y + 2.6 + height, above)
+        rows.append((y, top, right))
+        y = top
+    return core, rows
 
 
-def draw_caps(core, channel, y):
-    """MIM capacitors in a row above the last channel; each plate drops Metal4 to that channel."""
-    x, bottom = 1.0, y + 4.0
+def stack_caps(rows):
+    """Capacitors one above another from the bottom, each just right of the rows beside it and
+    joined to the nearest channel: {device: (channel, x, y)}."""
+    placed, y = {}, 3.2
     for device in CAPS:
+        length = CAPACITORS[device][3]
+        beside = [right for bottom, top, right in rows if bottom < y + length + 0.6 and top > y - 3.2]
+        channel = min(range(len(rows)), key=lambda index: abs(rows[index][1] - 1.0 - (y - 2.0)))
+        placed[device] = (channel, max(beside, default=0.0) + 5.0, y)
+        y += length + 0.6 + 1.4 + 3.2
+    return placed
+
+
+def draw_caps(core, placed):
+    """Each plate reaches its capacitor's channel in Metal4, at an x of its own."""
+    for index, (device, (channel, x, bottom)) in enumerate(placed.items()):
         top_net, bottom_net, width, length = CAPACITORS[device]
-        cell = core.pcell("cmim", w=micron(width), l=micron(length))
-        core.place(cell, x, bottom)
+        core.place(core.pcell("cmim", w=micron(width), l=micron(length)), x, bottom)
         # bottom plate
-        core.square("Via4", x + 1.0, bottom - 0.35, VIA)
-        core.pin(channel, bottom_net, x + 1.0, bottom - 0.35, "Metal4")
-        # top plate, down through TopMetal1 to an island of Metal5 beside the plate
-        tab = x + width - 2.0
+        plate = x + 1.0 + 0.8 * index
+        core.square("Via4", plate, bottom - 0.35, VIA)
+        core.pin(channel, bottom_net, plate, bottom - 0.35, "Metal4")
+        # top plate, down through TopMetal1 to an island of Metal5 below the plate
+        tab = x + width - 2.0 - 0.8 * index
         # TopMetal1 covers the whole MIM with 0.6 um to spare, so no edge of it lies near the
         # MIM's edge (MIM.e), and runs on down to the via.
         core.box("TopMetal1", x - 0.6, bottom - 2.7, x + width + 0.6, bottom + length + 0.6)
@@ -366,19 +381,33 @@ def draw_caps(core, channel, y):
         core.square("TopVia1", tab, bottom - 2.0, 0.42)
         core.square("Via4", tab, bottom - 2.9, VIA)
         core.pin(channel, top_net, tab, bottom - 2.9, "Metal4")
-        x += width + 4.0
-    return bottom + max(CAPACITORS[device][3] for device in CAPS) + 0.6
+
+
+def draw():
+    # A first pass finds where the rows lie, so each capacitor can join the channel nearest it.
+    _first, rows = build()
+    placed = stack_caps(rows)
+    core, _rows = build({device: channel for device, (channel, _x, _y) in placed.items()})
+    draw_caps(core, placed)
+    connect(core)
+    return core
 
 
 def route_channel(core, channel, y, above=()):
     """Tracks of Metal3 above a row, one a net, with room for the nets that drop in from above."""
     pins = [pin for pin in core.pins if pin[0] == channel]
-    nets = sorted({pin[1] for pin in pins} | set(above), key=lambda net: (net not in STRAPPED, net))
+    nets = sorted({pin[1] for pin in pins} | set(above), key=lambda net: (net not in STRAPPED, net == GUARDED, net))
     y += 0.6
     for net in nets:
         width = STRAP if net in STRAPPED and any(pin[6] for pin in pins if pin[1] == net) else TRACK
+        if net == GUARDED:
+            core.shields.append((channel, y + TRACK / 2))
+            y += TRACK + TRACK_SPACE
         core.tracks[channel, net] = (y + width / 2, width)
         y += width + (1.0 if width > TRACK else TRACK_SPACE)
+        if net == GUARDED:
+            core.shields.append((channel, y + TRACK / 2))
+            y += TRACK + TRACK_SPACE
     return y + 1.0
 
 
@@ -398,7 +427,9 @@ def connect(core):
             else:
                 core.square("Via2", x, track_y, VIA)
         else:
-            core.box("Metal4", x - width / 2, track_y - VIA / 2 - 0.05, x + width / 2, y + VIA / 2 + 0.05)
+            # at least 0.144 um2 of Metal4 where a plate lies just beside its track
+            reach = max(VIA / 2 + 0.05, 0.4 - abs(y - track_y) / 2)
+            core.box("Metal4", x - width / 2, min(y, track_y) - reach, x + width / 2, max(y, track_y) + reach)
             core.square("Via3", x, track_y, VIA)
 
     # SPINE
@@ -406,18 +437,23 @@ def connect(core):
     channels = defaultdict(list)
     for channel, net in core.tracks:
         channels[net].append(channel)
-    shared = sorted(net for net, found in channels.items() if len(found) > 1)
-    column = -1.7
+    shared = sorted((net for net, found in channels.items() if len(found) > 1), key=lambda net: (net != "VSS", net != GUARDED, net))
+    column, columns = -1.7, {}
     for net in shared:
         half = 0.2 if net in SUPPLIES else 0.1
         column -= half + COLUMN_SPACE
+        columns[net] = column
         ys = [core.tracks[channel, net][0] for channel in channels[net]]
+        ys += [y for _channel, y in core.shields] if net == "VSS" else []
         core.box("Metal4", column - half, min(ys) - 0.145, column + half, max(ys) + 0.145)
         for y in ys:
             core.square("Via3", column, y, VIA)
         for channel in channels[net]:
             spans[channel, net].append(column)
-        column -= half
+        column -= half + (1.0 if net == GUARDED else 0.0)
+    for channel, y in core.shields:
+        guarded = spans[channel, GUARDED]
+        core.box("Metal3", columns["VSS"] - 0.25, y - TRACK / 2, max(guarded) + 0.5, y + TRACK / 2)
     for (channel, net), xs in spans.items():
         track_y, width = core.tracks[channel, net]
         core.box("Metal3", min(xs) - 0.25, track_y - width / 2, max(max(xs), min(xs) + 0.5) + 0.25, track_y + width / 2)
@@ -435,7 +471,7 @@ def connect(core):
 
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
-    core = build()
+    core = draw()
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     core.layout.write(output)
     box = core.top.dbbox()
