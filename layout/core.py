@@ -1,5 +1,3 @@
-"""Draws the Mikora core (circuits/core.spice) with the IHP SG13G2 PCells and writes its GDS."""
-
 import os
 import sys
 from collections import defaultdict
@@ -104,10 +102,16 @@ STRAP = 13.0
 STRAPPED = {"OUT", "VDD_OUT", "VSS"}
 SUPPLIES = {"VDD_IN", "VDD_DRV", "VDD_OUT", "VSS"}
 
+# GUARDED NETS
 # X is the high-impedance node under the outer Miller capacitor. A few fF from it to VDD, or to a
-# node that follows VDD (the input mirror's gate, PDRV), cost PSRR at 20 kHz: its tracks run last
-# in each channel between VSS tracks, and its column lies beside the VSS column.
-GUARDED = "X"
+# node that follows VDD (the input mirror's gate, PDRV), cost PSRR at 20 kHz, so it runs between
+# VSS tracks. RG must follow VDD_OUT through the 2.4 pF of xcr; 44 fF from it to VSS took PDRV's
+# tracking of VDD from 2.4% to 4.1%, so it runs between VDD_OUT tracks. A guarded net's tracks come
+# last in each channel. The spine ends in these columns, X outermost.
+GUARDS = {"X": "VSS", "out.RG": "VDD_OUT"}
+SPINE_END = ["out.RG", "VDD_OUT", "VSS", "X"]
+# xcr's bottom plate is RG, and 16 fF of it face the substrate: Metal4 on VDD_OUT lies under it.
+SHIELDED = {"xout.xcr"}
 OUTPUT_PAIR = {"xout.xmp", "xout.xmn"}
 FINGER_STUB = 0.63  # 1.25 mA of two output fingers
 
@@ -196,7 +200,7 @@ class Core:
         self.cells = {}
         self.pins = []  # (channel, net, x, y of the lowest via, layer of the stub, width, strapped)
         self.tracks = {}  # (channel, net): (y, width)
-        self.shields = []  # (channel, y) of the VSS tracks beside X
+        self.shields = []  # (channel, guarded net, y) of the tracks beside a guarded net
         self.dy = 0.0  # rows are drawn from y = 0 and placed by this offset
 
     def box(self, layer, x0, y0, x1, y1):
@@ -381,6 +385,14 @@ def draw_caps(core, placed):
         core.square("TopVia1", tab, bottom - 2.0, 0.42)
         core.square("Via4", tab, bottom - 2.9, VIA)
         core.pin(channel, top_net, tab, bottom - 2.9, "Metal4")
+        if device in SHIELDED:
+            # Metal4 on the top plate's net under the bottom plate, in strips of at most 9 um
+            # (Slt.c) joined along the bottom through the top plate's via
+            core.box("Metal4", plate + 0.9, bottom - 3.045, tab + 0.1, bottom - 2.6)
+            left = plate + 0.9
+            while left < tab + 0.1:
+                core.box("Metal4", left, bottom - 2.6, min(left + 9.0, tab + 0.1), bottom + length)
+                left += 10.2
 
 
 def draw():
@@ -396,17 +408,17 @@ def draw():
 def route_channel(core, channel, y, above=()):
     """Tracks of Metal3 above a row, one a net, with room for the nets that drop in from above."""
     pins = [pin for pin in core.pins if pin[0] == channel]
-    nets = sorted({pin[1] for pin in pins} | set(above), key=lambda net: (net not in STRAPPED, net == GUARDED, net))
+    nets = sorted({pin[1] for pin in pins} | set(above), key=lambda net: (net not in STRAPPED, net in GUARDS, net))
     y += 0.6
     for net in nets:
         width = STRAP if net in STRAPPED and any(pin[6] for pin in pins if pin[1] == net) else TRACK
-        if net == GUARDED:
-            core.shields.append((channel, y + TRACK / 2))
+        if net in GUARDS:
+            core.shields.append((channel, net, y + TRACK / 2))
             y += TRACK + TRACK_SPACE
         core.tracks[channel, net] = (y + width / 2, width)
         y += width + (1.0 if width > TRACK else TRACK_SPACE)
-        if net == GUARDED:
-            core.shields.append((channel, y + TRACK / 2))
+        if net in GUARDS:
+            core.shields.append((channel, net, y + TRACK / 2))
             y += TRACK + TRACK_SPACE
     return y + 1.0
 
@@ -437,23 +449,23 @@ def connect(core):
     channels = defaultdict(list)
     for channel, net in core.tracks:
         channels[net].append(channel)
-    shared = sorted((net for net, found in channels.items() if len(found) > 1), key=lambda net: (net != "VSS", net != GUARDED, net))
+    shared = sorted((net for net, found in channels.items() if len(found) > 1),
+                    key=lambda net: (SPINE_END.index(net) if net in SPINE_END else -1, net))
     column, columns = -1.7, {}
     for net in shared:
         half = 0.2 if net in SUPPLIES else 0.1
         column -= half + COLUMN_SPACE
         columns[net] = column
         ys = [core.tracks[channel, net][0] for channel in channels[net]]
-        ys += [y for _channel, y in core.shields] if net == "VSS" else []
+        ys += [y for _channel, guarded, y in core.shields if GUARDS[guarded] == net]
         core.box("Metal4", column - half, min(ys) - 0.145, column + half, max(ys) + 0.145)
         for y in ys:
             core.square("Via3", column, y, VIA)
         for channel in channels[net]:
             spans[channel, net].append(column)
-        column -= half + (1.0 if net == GUARDED else 0.0)
-    for channel, y in core.shields:
-        guarded = spans[channel, GUARDED]
-        core.box("Metal3", columns["VSS"] - 0.25, y - TRACK / 2, max(guarded) + 0.5, y + TRACK / 2)
+        column -= half + (1.0 if shared[min(shared.index(net) + 1, len(shared) - 1)] == SPINE_END[0] else 0.0)
+    for channel, guarded, y in core.shields:
+        core.box("Metal3", columns[GUARDS[guarded]] - 0.25, y - TRACK / 2, max(spans[channel, guarded]) + 0.5, y + TRACK / 2)
     for (channel, net), xs in spans.items():
         track_y, width = core.tracks[channel, net]
         core.box("Metal3", min(xs) - 0.25, track_y - width / 2, max(max(xs), min(xs) + 0.5) + 0.25, track_y + width / 2)

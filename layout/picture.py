@@ -1,5 +1,3 @@
-"""Writes the small PNG of the drawn core that doc/ carries: python3 layout/picture.py GDS PNG."""
-
 import os
 import sys
 
@@ -10,6 +8,7 @@ KLAYOUT = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"],
 
 
 def main():
+    """Generates doc/core_layout.png from the core's GDS (make picture): picture.py GDS PNG."""
     gds, png = sys.argv[1:3]
     view = lay.LayoutView()
     view.set_config("background-color", "#000000")
@@ -19,7 +18,9 @@ def main():
     view.load_layer_props(os.path.join(KLAYOUT, "tech/sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, 720, 1000, 0, 0, 0, db.DBox(), False)
+    box = view.active_cellview().cell.dbbox()
+    width = 900
+    view.save_image_with_options(png, width, round(width * box.height() / box.width()), 0, 0, 0, db.DBox(), False)
     print(f"{png} written from {gds}")
 
 

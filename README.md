@@ -23,9 +23,9 @@ bias ─► IB_IN, IB_DRV, IB_AB, IB_CM (10 uA sinks)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the run of
-`signoff run signoff/mikora.toml` on the commit that carries this table, in the bench
-named. Corners: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with high
+Every figure below comes from the schematic, from the run of `signoff run
+signoff/mikora.toml` on the commit before the core was drawn, in the bench named. The
+benches now simulate the extracted core; its figures so far are under Layout. Corners: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with high
 resistance and capacitance; fast is ff, 3.6 V, 85 C with low resistance and
 capacitance. The thd row runs every corner at 3.0 V.
 
@@ -71,6 +71,70 @@ so PDRV) from a diode stack on VSS, is caught by pdrv_follows_vdd (27.5% at typi
 61% at fast) but not by psrr_217, which it moves by less than 0.03 dB; the pending
 list carries that miss with its reason.
 
+## Layout
+
+The core (input stage, driver stack, output stage and both Miller capacitors) is drawn
+by `layout/core.py` with klayout.db and the kit's PCells. `make layout` writes
+build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The
+devices stand in rows, each with a Metal3 channel above it, one track a net. Nets that
+reach more than one channel meet in Metal4 columns left of the rows, and the four
+capacitors stand in a column on the right. The device sizes are one table at the top
+of the script, so a size change is an edit there and `make layout`.
+
+![The drawn core](doc/core_layout.png)
+
+- The input pair is common-centroid (ABBAABBA) in 25 um units, with a dummy at each
+  end whose terminals all sit on the tail.
+- The folding sinks (xm5, xm6), the input stage's mirror (xm9, xm10) and the driver's
+  mirror (xmd, xmo1 to xmo4) are interleaved.
+- Each output device is two PCells of 20 fingers, and its replica finger (xmrpo, 20 um;
+  xmrno, 7 um) sits between them, so the quiescent ratio of 40 holds with the
+  replica in the array's surroundings.
+- OUT, VDD_OUT and VSS are 13 um Metal3 straps above the output pair (25 mA peak at
+  2 mA/um), reached from every source and drain strip by 0.63 um of Metal2.
+- X runs between VSS tracks, RG between VDD_OUT tracks, and Metal4 on VDD_OUT lies
+  under xcr's bottom plate. Unguarded, 63 fF from X to VDD_IN and the input mirror's
+  gate took PSRR at 20 kHz from 71.7 to 64.4 dB, and 44 fF from RG to VSS took PDRV's
+  tracking of VDD from 2.4% to 4.1% (psrr bench, typical).
+
+`signoff run signoff/mikora_core.toml` checks the core alone and ends `SIGNOFF PASS`:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout decks | no violation |
+| LVS, Magic and netgen | 73 devices and 14 ports match |
+| Area | 61,113 um2 (274.8 x 222.4 um) |
+| Wiring capacitance | 3235 fF |
+| core_pm_cap, coreloop bench | 74.8, 76.2 and 72.9 deg at typical, slow and fast (at least 50) |
+| Planted fault | the inner Miller capacitor's top plate on X, caught by LVS |
+
+signoff/mikora.toml lists the core as a drawn leaf, so every bench simulates Magic's
+extraction of the core, with the bias, the buffer and the level shifters as
+schematics. The figures below come from `signoff sim signoff/mikora.toml BENCH
+--corner typical --samples 0`, one bench at a time on this machine beside other jobs,
+on the schematic and then on the extracted core:
+
+| Figure | Schematic | Extracted core | Bench |
+|---|---|---|---|
+| psrr_217 | 85.17 dB | 85.45 dB | psrr |
+| PSRR at 20 kHz | 71.7 dB | 78.4 dB | psrr |
+| pdrv_follows_vdd | 2.35% | 2.65% | psrr |
+| pm_load | 69.34 deg | 69.35 deg | loop |
+| pm_cap | 75.49 deg | 74.81 deg | loop |
+| thd_10mw, 3.0 V | -79.12 dB | -79.09 dB | thd |
+| Wall time of psrr, loop and thd | 3.4, 35 and 203 s | 6.7, 94 and 419 s | |
+
+The thd run kept its number of accepted time points (114,768 on the schematic,
+115,837 extracted), so the extracted core costs about twice the time a point. At
+slow and fast the extracted core reads psrr_217 92.53 and 80.63 dB and
+pdrv_follows_vdd 2.66% and 2.68%. The planted slip of the technique now lands in the
+schematic and in the drawing alike; on the extraction pdrv_follows_vdd catches it at
+27.7% (typical) and 60.7% (fast).
+
+The extraction is flat, so the idle nodesets name the driver's CSP `xdrv_csp`. A
+`--schematic` run of a bench that reads benches/idle_nodesets.inc, or of the loop
+bench, stops at that line, since ngspice refuses a nodeset on a missing node.
+
 ## Set-up
 
 Two commands set up a fresh machine and run the work. The first runs the
@@ -82,6 +146,9 @@ tests of the measurement code.
 make typical
 make test
 ```
+
+`make typical` first draws the core (`make layout`), which needs KLayout's Python
+(`$PYTHON_EXE`) and the kit under `$PDK_ROOT`.
 
 `signoff` is a required tool: it runs every bench at every corner and holds each
 figure to the specification. `.ci/run` ends with `signoff run signoff/mikora.toml`
@@ -139,6 +206,7 @@ with the DAC asleep at 0 V.
 | rtl/ | sequencer.sv |
 | benches/ | ngspice decks, the sequencer's d_cosim wrapper, run_decks.py for two-deck benches |
 | measure/ | THD, PSRR, settling, ringing and loop-margin code for the benches' scripts |
+| layout/ | core.py, which draws the core, and picture.py, which draws doc/core_layout.png |
 | tests/ | pytest of the measurement code; tests/faults holds planted faults |
-| signoff/ | configuration, the copied limits, the pending list |
-| doc/ | design review table and design failure notes |
+| signoff/ | configurations of the macro and of the drawn core, the copied limits, the pending list |
+| doc/ | design review table, design failure notes and the picture of the layout |
