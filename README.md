@@ -124,6 +124,13 @@ on the schematic and then on the extracted core:
 | thd_10mw, 3.0 V | -79.12 dB | -79.09 dB | thd |
 | Wall time of psrr, loop and thd | 3.4, 35 and 203 s | 6.7, 94 and 419 s | |
 
+The other benches that hold the core also ran once on the extraction, the same way:
+wake reads 108.1 us to settle, 0.837 mA of quiescent current and 1.69 mA of peak
+speaker current at typical (89,507 time points in 450 s); noise 20.04 uVrms at
+typical; offdrain 5.7e-5 nA at typical; pd 0.0097 uA at fast (279 s). The wake
+bench is a command bench, so it names its blocks in `cell` to receive the extracted
+core in `$SIGNOFF_NETLIST`.
+
 The thd run kept its number of accepted time points (114,768 on the schematic,
 115,837 extracted), so the extracted core costs about twice the time a point. At
 slow and fast the extracted core reads psrr_217 92.53 and 80.63 dB and
@@ -159,8 +166,11 @@ model, the sequencer's own bench and the OpenROAD flow wait for those parts.
 
 ## Simulation cost
 
-Wall time of one run of each bench at typical, one ngspice thread each, on this
-machine; pd runs at fast, its only corner. A 1 MHz supply edge costs 26 to 35
+Wall time of one run of each bench at typical on the schematic, one ngspice thread
+each, on this machine; pd runs at fast, its only corner. On the extracted core psrr,
+loop and thd took two to three times as long as on the schematic in runs made side
+by side (see Layout), and the CI time below has not been measured again since the
+core was drawn. A 1 MHz supply edge costs 26 to 35
 accepted time points in thd and 52 to 70 in func, where the d_cosim instance makes
 ngspice lower its truncation tolerance.
 
