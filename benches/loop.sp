@@ -41,11 +41,6 @@ rvoice load coil 32
 lvoice coil 0 50u
 rshunt coil 0 0.63
 
-* Newton from zero finds no operating point at some corners: start it near the idle one
-.nodeset v(out)=1.5 v(load)=0 v(xdut.inn)=1.5
-.nodeset v(xdut.xcore.x)=1.0 v(xdut.xcore.pdrv)={vdd - 0.75} v(xdut.xcore.ndrv)=0.7
-.nodeset v(xdut.xcore.xdrv.csp)={vdd - 0.3} v(xdut.xcore.csn)=0.3
-
 .control
 set wr_singlescale
 set wr_vecnames

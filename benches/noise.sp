@@ -24,7 +24,6 @@ rdac dac in 50
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
 xload out load headphone
 
-.include idle_nodesets.inc
 
 .control
 * No KLU here: it breaks .noise.

@@ -24,7 +24,6 @@ rdac dac in 50
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
 xload out load headphone
 
-.include idle_nodesets.inc
 
 .control
 op
@@ -38,7 +37,11 @@ echo "idle_load_mv = $&idle_load_mv"
 * A dead bias prints nothing more, so the run is void.
 if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
   let vos_mv = (v(out) - 1.5) * 1e3
+  let iq_ma = -i(vsupply) * 1e3
+  let iab_ua = @n.xdut.xloops.xcore.xout.xmp.nsg13_hv_pmos[ids] * 1e6
   echo "vos_mv = $&vos_mv"
+  echo "iq_ma = $&iq_ma"
+  echo "iab_ua = $&iab_ua"
   ac dec 20 100 10meg
   set wr_singlescale
   set wr_vecnames

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -48,31 +49,89 @@ def without_cells(lines, names):
     return kept
 
 
-def run(deck, folder, header, netlist):
+def assemble(deck, folder, header, netlist):
+    """The deck as signoff would run it: the corner's header, the cells' netlist, then the deck less its title."""
     cells = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
-    body = [line for line in without_cells(flatten(deck)[1:], cells) if line.strip().lower() != ".end"]  # less the title line
+    body = [line for line in without_cells(flatten(deck)[1:], cells) if line.strip().lower() != ".end"]
     header_text = header.read_text()
     corner = [line for line in header_text.splitlines() if line.startswith(".param")]
     # The corner's parameters come last, after the deck's own defaults, as in signoff's own runs.
-    text = "\n".join([f"* {deck.name} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", header_text,
-                      f'.include "{netlist}"', *body, *corner, ".end", ""])
-    run_deck = folder / f"{deck.stem}.sp"
-    run_deck.write_text(link_cosim(text, folder))
+    return [f"* {deck.name} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", header_text,
+            f'.include "{netlist}"', *body, *corner]
+
+
+def simulate(lines, name, folder):
+    """Runs one deck in the run folder; False, with the reason on stderr, where ngspice failed."""
+    run_deck = folder / f"{name}.sp"
+    run_deck.write_text(link_cosim("\n".join([*lines, ".end", ""]), folder))
     done = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / f"{deck.stem}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     print(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
-        print(f"error: {deck.name} failed at {os.environ.get('SIGNOFF_CORNER')}; see {folder / (deck.stem + '.log')}", file=sys.stderr)
+        print(f"error: {name}.sp failed at {os.environ.get('SIGNOFF_CORNER')}; see {folder / (name + '.log')}", file=sys.stderr)
         return False
     return True
 
 
-def main(decks):
+def split(lines):
+    """The circuit's lines less its nodesets, and the lines of its .control blocks."""
+    circuit, control, inside = [], [], False
+    for line in lines:
+        word = line.strip().lower().split(" ")[0]
+        if word == ".control":
+            inside = True
+        if inside:
+            control.append(line)
+        elif word != ".nodeset":
+            circuit.append(line)
+        if word == ".endc":
+            inside = False
+    return circuit, control
+
+
+def settled_nodesets(lines, name, folder, settle_us, presets):
+    """Every node's voltage after the circuit has run from rest for settle_us, as nodesets.
+
+    Newton from a handful of nodesets lost the operating point of the macro at some
+    corners and crossings, and ngspice then fell back on a transient that leaves the
+    coupling capacitor charging. A transient from rest with the capacitor preset
+    settles every node instead, and Newton starts from there.
+    """
+    control = [f".ic {presets}" if presets else "", ".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran 10n {settle_us}u {0.99 * settle_us}u uic", "wrdata settle.txt all", ".endc"]
+    if not simulate([*split(lines)[0], *control], f"{name}_settle", folder):
+        return None
+    rows = [row.split() for row in (folder / "settle.txt").read_text().splitlines() if row.strip()]
+    if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
+        print(f"error: {name}_settle wrote no final row", file=sys.stderr)
+        return None
+    nodes = [(vector, value) for vector, value in zip(rows[0][1:], rows[-1][1:])
+             if not re.search(r"[#@\[(]", vector)]
+    return [f".nodeset v({vector})={float(value):.6g}" for vector, value in nodes]
+
+
+def run(deck, folder, header, netlist, settle_us=None, presets=""):
+    lines = assemble(deck, folder, header, netlist)
+    if settle_us:
+        nodesets = settled_nodesets(lines, deck.stem, folder, settle_us, presets)
+        if nodesets is None:
+            return False
+        circuit, control = split(lines)
+        lines = [*circuit, *nodesets, *control]
+    return simulate(lines, deck.stem, folder)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 benches/run_decks.py")
+    parser.add_argument("decks", nargs="+", type=Path)
+    parser.add_argument("--settle-us", type=float, help="run from rest for this many microseconds first and start Newton there")
+    parser.add_argument("--preset", default="", help="initial conditions of that run, e.g. 'v(out)=1.5 v(load)=0'")
+    args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for deck in decks:
-        if not run(Path(deck).resolve(), folder, header, netlist):
+    for deck in args.decks:
+        if not run(deck.resolve(), folder, header, netlist, args.settle_us, args.preset):
             return 1
     return 0
 

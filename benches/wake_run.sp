@@ -24,7 +24,6 @@ rdac dac in 50
 * values that a slow recharge of the 220 uF cannot fake.
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
 xload out load headphone
-.include idle_nodesets.inc
 
 .control
 op

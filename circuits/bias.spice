@@ -10,7 +10,8 @@ xmp_diode pgate pgate VDD VDD sg13_hv_pmos w=1u l=4u         $ 5 uA in the resis
 xrcasc cgate ngate VSS rppd w=1u l=40u b=3                   $ 10 uA across it lifts the cascode gates one overdrive
 xmcasc_ref ngate cgate ref_drain VSS sg13_hv_nmos w=4u l=1u
 xmref ref_drain ngate VSS VSS sg13_hv_nmos w=4u l=2u         $ 10 uA reference, read by the benches
-xmwide pgate ngate res_top VSS sg13_hv_nmos w=16u l=2u ng=4   $ 4 times xmref at half its current
+xmwide wide_drain ngate res_top VSS sg13_hv_nmos w=16u l=2u ng=4   $ 4 times xmref at half its current
+xmcasc_wide pgate cgate wide_drain VSS sg13_hv_nmos w=16u l=1u ng=4 $ holds xmwide's drain, so the current follows VDD ten times less
 xrset res_top VSS VSS rppd w=1u l=34u b=3                   $ sets 10 uA at typical
 
 * OUTPUTS

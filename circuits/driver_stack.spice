@@ -8,8 +8,11 @@ xmbc VBNC IB VDD VDD sg13_hv_pmos w=9u l=2u
 xmncd VBNC VBNC VSS VSS sg13_hv_nmos w=3u l=3u           $ Vth + 0.3 V leaves 0.3 V across the sink
 xmpc VBPC VBN VSS VSS sg13_hv_nmos w=20u l=2u
 xmpcd VBPC VBPC VDD VDD sg13_hv_pmos w=4u l=1.5u         $ Vth + 0.3 V leaves 0.3 V across the mirror
+xmbx VCX IB VDD VDD sg13_hv_pmos w=9u l=2u
+xmcxd VCX VCX VSS VSS sg13_hv_nmos w=1u l=8u             $ about 1.3 V for the cascode at X
 xmnoff1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmnoff2 VBNC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmnoff3 VCX ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmpoff VBPC EN VDD VDD sg13_hv_pmos w=1u l=0.4u
 
 * X PRECHARGE
@@ -22,7 +25,10 @@ xmxr XR XR VSS VSS sg13_hv_nmos w=2u l=2u                 $ copy of xmx
 xmxsw X ENB XR VSS sg13_hv_nmos w=2u l=0.45u
 
 * GAIN DEVICE AT X
-xmx D X XS VSS sg13_hv_nmos w=2u l=2u                     $ 10 uA at 0.4 V overdrive puts X near 1.1 V
+* The cascode keeps the mirror's input current off D's swing with the supply, which the
+* mirror copied four times into the stack at 1 MHz.
+xmx DX X XS VSS sg13_hv_nmos w=2u l=2u                    $ 10 uA at 0.4 V overdrive puts X near 1.1 V
+xmxc D VCX DX VSS sg13_hv_nmos w=4u l=0.5u
 xmxen XS EN VSS VSS sg13_hv_nmos w=10u l=0.45u            $ opens the branch while disabled
 xmd D D VDD VDD sg13_hv_pmos w=36u l=1u ng=4              $ VDD-referenced mirror makes X to PDRV non-inverting
 xmdoff D EN VDD VDD sg13_hv_pmos w=1u l=0.4u
