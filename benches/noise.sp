@@ -24,24 +24,15 @@ rdac dac in 50
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
 xload out load headphone
 
-.include idle_nodesets.inc
+.include idle_point.inc
 
 .control
 * No KLU here: it breaks .noise.
-op
-let ibias_ua = @n.xdut.xloops.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-echo "ibias_ua = $&ibias_ua"
-* At DC the coupling capacitor is open and the speaker idle: a load voltage means the
-* point came from ngspice's transient fallback, unsettled, and the run is void.
-let idle_load_mv = abs(v(load)) * 1e3
-echo "idle_load_mv = $&idle_load_mv"
-if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
+if idle
   noise v(load) vdac dec 20 20 20k 1
   setplot noise2
   let vn_uvrms = onoise_total * 1e6
   echo "vn_uvrms = $&vn_uvrms"
-else
-  echo "bias current outside 5 to 15 uA, or the speaker not idle: no figures"
 end
 .endc
 

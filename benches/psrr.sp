@@ -24,27 +24,16 @@ rdac dac in 50
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
 xload out load headphone
 
-.include idle_nodesets.inc
+.include idle_point.inc
 
 .control
-op
-let ibias_ua = @n.xdut.xloops.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-echo "ibias_ua = $&ibias_ua"
-* At DC the coupling capacitor is open and the speaker idle: a load voltage means the
-* point came from ngspice's transient fallback, unsettled, and the run is void.
-let idle_load_mv = abs(v(load)) * 1e3
-echo "idle_load_mv = $&idle_load_mv"
-
-* A dead bias prints nothing more, so the run is void.
-if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
+if idle
   let vos_mv = (v(out) - 1.5) * 1e3
   echo "vos_mv = $&vos_mv"
   ac dec 20 100 10meg
   set wr_singlescale
   set wr_vecnames
   wrdata psrr.txt v(vdd) v(load) v(xdut.xloops.xcore.pdrv)
-else
-  echo "bias current outside 5 to 15 uA, or the speaker not idle: no figures"
 end
 .endc
 

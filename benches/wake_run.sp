@@ -24,25 +24,16 @@ rdac dac in 50
 * values that a slow recharge of the 220 uF cannot fake.
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
 xload out load headphone
-.include idle_nodesets.inc
+.include idle_point.inc
 
 .control
-op
-let ibias_ua = @n.xdut.xloops.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-echo "ibias_ua = $&ibias_ua"
-* At DC the coupling capacitor is open and the speaker idle: a load voltage means the
-* point came from ngspice's transient fallback, unsettled, and the run is void.
-let idle_load_mv = abs(v(load)) * 1e3
-echo "idle_load_mv = $&idle_load_mv"
-if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
+if idle
   let out_final = v(out)
   let supply_final = -i(vsupply)
   let iq_ma = supply_final * 1e3
   echo "out_final = $&out_final"
   echo "supply_final = $&supply_final"
   echo "iq_ma = $&iq_ma"
-else
-  echo "bias current outside 5 to 15 uA, or the speaker not idle: no figures"
 end
 .endc
 
