@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: rtl test typical signoff clean
+.PHONY: rtl test typical signoff paths clean
 
 rtl: build/rtl/sequencer.vvp
 
@@ -26,6 +26,13 @@ typical: $(VENV)/done rtl
 
 signoff: $(VENV)/done rtl
 	signoff run signoff/mikora.toml
+
+# BENCHES NO ROW READS
+# signoff run leaves out a bench that no row reads, so these targets run theirs at every corner.
+CORNERS := typical,slow,fast
+
+paths: $(VENV)/done
+	signoff sim signoff/mikora.toml paths --corner $(CORNERS) -j 2
 
 clean:
 	rm -rf build
