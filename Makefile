@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: rtl test typical signoff paths clean
+.PHONY: rtl test typical signoff paths thd-levels clean
 
 rtl: build/rtl/sequencer.vvp
 
@@ -33,6 +33,27 @@ CORNERS := typical,slow,fast
 
 paths: $(VENV)/done
 	signoff sim signoff/mikora.toml paths --corner $(CORNERS) -j 2
+
+# THD AT LOW LEVELS
+# One timed signoff sim for each level and corner, two at a time, each in its own folder.
+THD_LEVELS := 1m 100u
+THD_RUNS := $(foreach level,$(THD_LEVELS),$(foreach corner,typical slow fast,thd-$(level)-$(corner)))
+THD_DIR := build/thd-levels
+
+thd-levels: $(VENV)/done
+	$(MAKE) -j 2 $(THD_RUNS)
+	@for run in $(THD_RUNS); do \
+	  echo "$$run: $$(grep -ho 'thd_db=[^,]*, thdn_db=[^ ,]*' $(THD_DIR)/$$run.log)" \
+	    "rows=$$(grep -h 'No. of Data Rows' $(THD_DIR)/$$run/spec/thd/*/run.log | awk '{print $$NF}')" \
+	    "seconds=$$(cat $(THD_DIR)/$$run.seconds)"; \
+	done
+
+.PHONY: $(THD_RUNS)
+$(THD_RUNS): thd-%:
+	@mkdir -p $(THD_DIR)
+	/usr/bin/time -f %e -o $(THD_DIR)/$@.seconds signoff sim signoff/mikora.toml thd \
+	  --corner $(word 2,$(subst -, ,$*)) --at vdd=3.0 --at level=$(word 1,$(subst -, ,$*)) \
+	  --out $(THD_DIR)/$@ > $(THD_DIR)/$@.log 2>&1 || { cat $(THD_DIR)/$@.log; exit 1; }
 
 clean:
 	rm -rf build

@@ -1,8 +1,11 @@
-THD at 10 mW in RUN, with both supply ripples
+THD of a 1 kHz tone at 10 mW, or at level, in RUN with both supply ripples
 
 .include ../circuits/mikora.spice
 .include board.inc
 .param vdd=3.0 vddd=1.2
+.param level=10m
+.param power={level}
+.param peak={0.804 * sqrt(power / 10m)}
 
 * SUPPLY
 .include rippled_supply.inc
@@ -14,14 +17,15 @@ vamp_en amp_en_l 0 {vddd}
 vclamp clamp_l 0 0
 
 * REFERENCE AND DAC
-* 0.804 V at the DAC puts 0.8 V, 10 mW, on the 32 ohm. The DAC idles at 1.5 V while the
-* macro powers up in RUN and steps to the tone's peak at 150 us (vhold cancels the tone
-* until then), so the preset coupling capacitor needs no settling.
+* 0.804 V at the DAC puts 0.8 V, 10 mW, on the 32 ohm, and level scales the power. The
+* DAC idles at 1.5 V while the macro powers up in RUN and steps to the tone's peak at
+* 150 us (vhold cancels the tone until then), so the preset coupling capacitor needs no
+* settling.
 vref_source ref_source 0 1.5
 rref ref_source vref 10k
 vmid mid 0 1.5
-vtone tone mid sin(0 0.804 1k 150u 0 90)
-vhold dac tone pulse(-0.804 0 150u 1n 1n 1 2)
+vtone tone mid sin(0 {peak} 1k 150u 0 90)
+vhold dac tone pulse({-peak} 0 150u 1n 1n 1 2)
 rdac dac in 50
 
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
