@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: rtl test typical signoff paths thd-levels clean
+.PHONY: rtl test typical signoff paths dcpeak thd-levels clean
 
 rtl: build/rtl/sequencer.vvp
 
@@ -33,6 +33,9 @@ CORNERS := typical,slow,fast
 
 paths: $(VENV)/done
 	signoff sim signoff/mikora.toml paths --corner $(CORNERS) -j 2
+
+dcpeak: $(VENV)/done
+	signoff sim signoff/mikora.toml dcpeak --corner $(CORNERS) --at vdd=3.0 -j 2
 
 # THD AT LOW LEVELS
 # One timed signoff sim for each level and corner, two at a time, each in its own folder.

@@ -90,6 +90,15 @@ Nothing is signed off unless the last line of `signoff run` reads `SIGNOFF PASS`
 Today it reads `SIGNOFF OPEN`: every row on transistors is met, and the rows of the
 model, the sequencer's own bench and the OpenROAD flow wait for those parts.
 
+`signoff run` leaves out a bench that no row reads, so three make targets run such
+benches through `signoff sim` at typical, slow and fast, outside CI:
+
+| Target | Bench | Wall time, two runs at a time | Results in |
+|---|---|---|---|
+| `make paths` | supply transfer from each block's pin to the load | 30 s | Supply paths to the load |
+| `make dcpeak` | 25 mA DC peaks on 3.0 V: headroom, crossover current, loop margins | 2 min | Output peaks and low levels |
+| `make thd-levels` | thd at 1 mW and 0.1 mW on 3.0 V, six runs | 11 min | Output peaks and low levels |
+
 ## Simulation cost
 
 Wall time of one run of each bench at typical, one ngspice thread each, on this
@@ -141,4 +150,4 @@ with the DAC asleep at 0 V.
 | measure/ | THD, PSRR, settling, ringing and loop-margin code for the benches' scripts |
 | tests/ | pytest of the measurement code; tests/faults holds planted faults |
 | signoff/ | configuration, the copied limits, the pending list |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, notes on the supply paths and the output peaks |
