@@ -49,15 +49,18 @@ def without_cells(lines, names):
     return kept
 
 
-def assemble(deck, folder, header, netlist):
-    """The deck as signoff would run it: the corner's header, the cells' netlist, then the deck less its title."""
+def assemble(deck, folder, header, netlist, params=()):
+    """The deck as signoff would run it: the corner's header, the cells' netlist, then the deck less its title.
+
+    params, as name=value, come after the corner's own and so override them.
+    """
     cells = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
     body = [line for line in without_cells(flatten(deck)[1:], cells) if line.strip().lower() != ".end"]
     header_text = header.read_text()
     corner = [line for line in header_text.splitlines() if line.startswith(".param")]
     # The corner's parameters come last, after the deck's own defaults, as in signoff's own runs.
     return [f"* {deck.name} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", header_text,
-            f'.include "{netlist}"', *body, *corner]
+            f'.include "{netlist}"', *body, *corner, *(f".param {param}" for param in params)]
 
 
 def simulate(lines, name, folder):
@@ -107,19 +110,20 @@ def settled_nodesets(lines, name, folder, settle_us, presets):
         print(f"error: {name}_settle wrote no final row", file=sys.stderr)
         return None
     nodes = [(vector, value) for vector, value in zip(rows[0][1:], rows[-1][1:])
-             if not re.search(r"[#@\[(]", vector)]
+             if vector != "time" and not re.search(r"[#@\[(]", vector)]
     return [f".nodeset v({vector})={float(value):.6g}" for vector, value in nodes]
 
 
-def run(deck, folder, header, netlist, settle_us=None, presets=""):
-    lines = assemble(deck, folder, header, netlist)
+def run(deck, folder, header, netlist, settle_us=None, presets="", params=(), tag=""):
+    name = f"{deck.stem}_{tag}" if tag else deck.stem
+    lines = assemble(deck, folder, header, netlist, params)
     if settle_us:
-        nodesets = settled_nodesets(lines, deck.stem, folder, settle_us, presets)
+        nodesets = settled_nodesets(lines, name, folder, settle_us, presets)
         if nodesets is None:
             return False
         circuit, control = split(lines)
         lines = [*circuit, *nodesets, *control]
-    return simulate(lines, deck.stem, folder)
+    return simulate(lines, name, folder)
 
 
 def main(argv):
@@ -127,11 +131,13 @@ def main(argv):
     parser.add_argument("decks", nargs="+", type=Path)
     parser.add_argument("--settle-us", type=float, help="run from rest for this many microseconds first and start Newton there")
     parser.add_argument("--preset", default="", help="initial conditions of that run, e.g. 'v(out)=1.5 v(load)=0'")
+    parser.add_argument("--param", action="append", default=[], help="name=value after the corner's parameters")
+    parser.add_argument("--tag", default="", help="suffix of the run's deck and log names")
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     for deck in args.decks:
-        if not run(deck.resolve(), folder, header, netlist, args.settle_us, args.preset):
+        if not run(deck.resolve(), folder, header, netlist, args.settle_us, args.preset, args.param, args.tag):
             return 1
     return 0
 
