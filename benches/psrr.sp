@@ -21,30 +21,31 @@ rref ref_source vref 10k
 vdac dac 0 1.5
 rdac dac in 50
 
-xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
+* OUTPUT STAGE'S SUPPLY PIN
+* Its current is read through a 0 V source, since the extracted core keeps no device
+* names. It holds the output pair and the four 10 uA replica and bias branches.
+.subckt mikora_metered VDD VDD_OUT VDDD VSS IN VREF OUT BIAS_EN_L AMP_EN_L CLAMP_L
+xloops VDD VDD VDD VDD_OUT VDD VDD VDD VDD VDDD VSS IN VREF OUT OUT OUT OUT BIAS_EN_L AMP_EN_L CLAMP_L mikora_loops
+.ends mikora_metered
+
+vout_pin vdd vdd_out 0
+xdut vdd vdd_out vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora_metered
 xload out load headphone
 
-.include idle_nodesets.inc
+.include idle_point.inc
 
 .control
-op
-let ibias_ua = @n.xdut.xloops.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-echo "ibias_ua = $&ibias_ua"
-* At DC the coupling capacitor is open and the speaker idle: a load voltage means the
-* point came from ngspice's transient fallback, unsettled, and the run is void.
-let idle_load_mv = abs(v(load)) * 1e3
-echo "idle_load_mv = $&idle_load_mv"
-
-* A dead bias prints nothing more, so the run is void.
-if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
+if idle
   let vos_mv = (v(out) - 1.5) * 1e3
+  let iq_ma = -i(vsupply) * 1e3
+  let iout_ua = i(vout_pin) * 1e6
   echo "vos_mv = $&vos_mv"
+  echo "iq_ma = $&iq_ma"
+  echo "iout_ua = $&iout_ua"
   ac dec 20 100 10meg
   set wr_singlescale
   set wr_vecnames
   wrdata psrr.txt v(vdd) v(load) v(xdut.xloops.xcore.pdrv)
-else
-  echo "bias current outside 5 to 15 uA, or the speaker not idle: no figures"
 end
 .endc
 

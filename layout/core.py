@@ -13,18 +13,18 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 # behind its prefix (in., drv., out.). The plan below says how each device is cut into units.
 MOS = {
     # input stage
-    "xin.xmb": ("p", "IB_IN", "IB_IN", "VDD_IN", "VDD_IN", 9, 2, 1),
+    "xin.xmb": ("p", "IB_IN", "IB_IN", "VDD_IN", "VDD_IN", 36, 2, 2),
     "xin.xmboff": ("p", "IB_IN", "EN", "VDD_IN", "VDD_IN", 1, 0.4, 1),
-    "xin.xmbn": ("p", "in.VBN", "IB_IN", "VDD_IN", "VDD_IN", 9, 2, 1),
+    "xin.xmbn": ("p", "in.VBN", "IB_IN", "VDD_IN", "VDD_IN", 36, 2, 2),
     "xin.xmnd": ("n", "in.VBN", "in.VBN", "VSS", "VSS", 12, 24, 1),
-    "xin.xmbc": ("p", "in.VBNC", "IB_IN", "VDD_IN", "VDD_IN", 9, 2, 1),
+    "xin.xmbc": ("p", "in.VBNC", "IB_IN", "VDD_IN", "VDD_IN", 36, 2, 2),
     "xin.xmncd": ("n", "in.VBNC", "in.VBNC", "VSS", "VSS", 1, 5, 1),
     "xin.xmpc": ("n", "in.VBPC", "in.VBN", "VSS", "VSS", 12, 24, 1),
     "xin.xmpcd": ("p", "in.VBPC", "in.VBPC", "VDD_IN", "VDD_IN", 2, 4, 1),
     "xin.xmnoff1": ("n", "in.VBN", "ENB", "VSS", "VSS", 1, 0.45, 1),
     "xin.xmnoff2": ("n", "in.VBNC", "ENB", "VSS", "VSS", 1, 0.45, 1),
     "xin.xmpoff": ("p", "in.VBPC", "EN", "VDD_IN", "VDD_IN", 1, 0.4, 1),
-    "xin.xmtail": ("p", "in.T", "IB_IN", "VDD_IN", "VDD_IN", 27, 2, 3),
+    "xin.xmtail": ("p", "in.T", "IB_IN", "VDD_IN", "VDD_IN", 108, 2, 6),
     "xin.xm1": ("p", "in.F1", "INP", "in.S1", "in.T", 100, 10, 4),
     "xin.xm2": ("p", "in.F2", "INN", "in.S2", "in.T", 100, 10, 4),
     "xin.xm5": ("n", "in.F1", "in.VBN", "VSS", "VSS", 30, 24, 1),
@@ -44,13 +44,17 @@ MOS = {
     "xdrv.xmncd": ("n", "drv.VBNC", "drv.VBNC", "VSS", "VSS", 3, 3, 1),
     "xdrv.xmpc": ("n", "drv.VBPC", "drv.VBN", "VSS", "VSS", 20, 2, 1),
     "xdrv.xmpcd": ("p", "drv.VBPC", "drv.VBPC", "VDD_DRV", "VDD_DRV", 4, 1.5, 1),
+    "xdrv.xmbx": ("p", "drv.VCX", "IB_DRV", "VDD_DRV", "VDD_DRV", 9, 2, 1),
+    "xdrv.xmcxd": ("n", "drv.VCX", "drv.VCX", "VSS", "VSS", 1, 8, 1),
     "xdrv.xmnoff1": ("n", "drv.VBN", "ENB", "VSS", "VSS", 1, 0.45, 1),
     "xdrv.xmnoff2": ("n", "drv.VBNC", "ENB", "VSS", "VSS", 1, 0.45, 1),
+    "xdrv.xmnoff3": ("n", "drv.VCX", "ENB", "VSS", "VSS", 1, 0.45, 1),
     "xdrv.xmpoff": ("p", "drv.VBPC", "EN", "VDD_DRV", "VDD_DRV", 1, 0.4, 1),
     "xdrv.xmpre": ("p", "drv.XR", "IB_DRV", "VDD_DRV", "VDD_DRV", 9, 2, 1),
     "xdrv.xmxr": ("n", "drv.XR", "drv.XR", "VSS", "VSS", 2, 2, 1),
     "xdrv.xmxsw": ("n", "X", "ENB", "drv.XR", "VSS", 2, 0.45, 1),
-    "xdrv.xmx": ("n", "drv.D", "X", "drv.XS", "VSS", 2, 2, 1),
+    "xdrv.xmx": ("n", "drv.DX", "X", "drv.XS", "VSS", 2, 2, 1),
+    "xdrv.xmxc": ("n", "drv.D", "drv.VCX", "drv.DX", "VSS", 4, 0.5, 1),
     "xdrv.xmxen": ("n", "drv.XS", "EN", "VSS", "VSS", 10, 0.45, 1),
     "xdrv.xmd": ("p", "drv.D", "drv.D", "VDD_DRV", "VDD_DRV", 36, 1, 4),
     "xdrv.xmdoff": ("p", "drv.D", "EN", "VDD_DRV", "VDD_DRV", 1, 0.4, 1),
@@ -143,10 +147,11 @@ ROWS = [
     ("driver and output bias, NMOS; driver, PMOS", [
         ("VSS", units("xout.xmabn") + units("xout.xmrnab") + units("xout.xmsd") + units("xout.xmrps")
          + units("xout.xmsnoff") + units("xout.xmnpark")
-         + units("xdrv.xmnd") + units("xdrv.xmpc") + units("xdrv.xmncd") + units("xdrv.xmnoff1")
-         + units("xdrv.xmnoff2") + units("xdrv.xmxr") + units("xdrv.xmxsw") + units("xdrv.xmx")
-         + units("xdrv.xmxen") + units("xdrv.xmsn") + units("xdrv.xmcn") + units("xdrv.xmrf")),
-        ("VDD_DRV", units("xdrv.xmb") + units("xdrv.xmbn") + units("xdrv.xmbc") + units("xdrv.xmpre")
+         + units("xdrv.xmnd") + units("xdrv.xmpc") + units("xdrv.xmncd") + units("xdrv.xmcxd") + units("xdrv.xmnoff1")
+         + units("xdrv.xmnoff2") + units("xdrv.xmnoff3") + units("xdrv.xmxr") + units("xdrv.xmxsw")
+         + units("xdrv.xmx") + units("xdrv.xmxc") + units("xdrv.xmxen") + units("xdrv.xmsn") + units("xdrv.xmcn")
+         + units("xdrv.xmrf")),
+        ("VDD_DRV", units("xdrv.xmb") + units("xdrv.xmbn") + units("xdrv.xmbc") + units("xdrv.xmbx") + units("xdrv.xmpre")
          + units("xdrv.xmpcd") + units("xdrv.xmpoff") + units("xdrv.xmdoff")
          + pattern(["xdrv.xmo1", "xdrv.xmo2", "xdrv.xmd", "xdrv.xmo3", "xdrv.xmo4"], "ABCDEEDCBA", 2)
          + units("xdrv.xmcp")),
