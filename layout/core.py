@@ -362,7 +362,7 @@ def build(assigned=None):
 def stack_caps(rows):
     """Capacitors one above another from the bottom, each just right of the rows beside it and
     joined to the nearest channel: {device: (channel, x, y)}."""
-    placed, y = {}, 3.2
+    placed, y = {}, 1.0
     for device in CAPS:
         length = CAPACITORS[device][3]
         beside = [right for bottom, top, right in rows if bottom < y + length + 0.6 and top > y - 3.2]
