@@ -23,9 +23,9 @@ bias ─► IB_IN, IB_DRV, IB_AB, IB_CM (10 uA sinks)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the run of
-`signoff run signoff/mikora.toml` on the commit that carries this table, in the bench
-named. Corners: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with high
+Every figure below comes from the schematic, from the run of `signoff run
+signoff/mikora.toml` on a commit before the core was drawn, in the bench named. The
+benches now simulate the extracted core; its figures so far are under Layout. Corners: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with high
 resistance and capacitance; fast is ff, 3.6 V, 85 C with low resistance and
 capacitance. The thd row runs every corner at 3.0 V.
 
@@ -71,6 +71,78 @@ so PDRV) from a diode stack on VSS, is caught by pdrv_follows_vdd (27.5% at typi
 61% at fast) but not by psrr_217, which it moves by less than 0.03 dB; the pending
 list carries that miss with its reason.
 
+## Layout
+
+The core (input stage, driver stack, output stage and both Miller capacitors) is drawn
+by `layout/core.py` with klayout.db and the kit's PCells. `make layout` writes
+build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The
+devices stand in rows, each with a Metal3 channel above it, one track a net. Nets that
+reach more than one channel meet in Metal4 columns left of the rows, and the four
+capacitors stand in a column on the right. The device sizes are one table at the top
+of the script, so a size change is an edit there and `make layout`.
+
+![The drawn core](doc/core_layout.png)
+
+- The input pair is common-centroid (ABBAABBA) in 25 um units, with a dummy at each
+  end whose terminals all sit on the tail.
+- The folding sinks (xm5, xm6), the input stage's mirror (xm9, xm10) and the driver's
+  mirror (xmd, xmo1 to xmo4) are interleaved.
+- Each output device is two PCells of 20 fingers, and its replica finger (xmrpo, 20 um;
+  xmrno, 7 um) sits between them, so the quiescent ratio of 40 holds with the
+  replica in the array's surroundings.
+- OUT, VDD_OUT and VSS are 13 um Metal3 straps above the output pair (25 mA peak at
+  2 mA/um), reached from every source and drain strip by 0.63 um of Metal2.
+- X runs between VSS tracks, RG between VDD_OUT tracks, and Metal4 on VDD_OUT lies
+  under xcr's bottom plate. In a first drawing without them, 63 fF from X to VDD_IN
+  and to the input mirror's gate took PSRR at 20 kHz from 71.7 to 64.4 dB, and 44 fF
+  from RG to VSS took pdrv_follows_vdd from 2.4% to 4.1% (psrr bench, typical, with
+  the driver's input not yet cascoded).
+
+`signoff run signoff/mikora_core.toml` checks the core alone and ends `SIGNOFF PASS`:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout decks | no violation |
+| LVS, Magic and netgen | 77 devices and 14 ports match |
+| Area | 61,246 um2 (263.3 x 232.6 um) |
+| Wiring capacitance | 3367 fF |
+| core_pm_cap, coreloop bench | 74.7, 76.1 and 72.8 deg at typical, slow and fast (at least 50) |
+| Planted fault | the inner Miller capacitor's top plate on X, caught by LVS |
+
+signoff/mikora.toml lists the core as a drawn leaf, so every bench simulates Magic's
+extraction of the core, with the bias, the buffer and the level shifters as
+schematics. A command bench names these blocks in `cell`, so that signoff hands them
+to it in `$SIGNOFF_NETLIST`. dcpeak reads device operating points by name, which the
+extraction does not keep, so it stays on the schematics. For the same reason the psrr
+bench reads the output stage's idle current at its supply pin (iout_ua, which
+class_ab_spread reports).
+
+The figures below come from `signoff sim signoff/mikora.toml BENCH --corner typical
+--samples 0`, with `--schematic` for the schematic, the two runs of a bench side by
+side on this machine beside other jobs:
+
+| Figure | Schematic | Extracted core | Bench |
+|---|---|---|---|
+| psrr_217 | 85.13 dB | 85.39 dB | psrr |
+| PSRR at 20 kHz | 75.5 dB | 72.3 dB | psrr |
+| psrr_1meg | 50.1 dB | 61.2 dB | psrr |
+| pdrv_follows_vdd | 2.65% | 2.98% | psrr |
+| pm_load | 69.11 deg | 69.09 deg | loop |
+| pm_cap | 75.45 deg | 74.71 deg | loop |
+| thd_10mw, 3.0 V | -79.11 dB | -79.08 dB | thd |
+| Wall time of psrr, loop and thd | 9.7, 31 and 250 s | 20, 86 and 470 s | |
+
+The thd run keeps its number of accepted time points (116,027 on the schematic,
+117,578 extracted), so the extracted core costs about twice the time a point. At
+slow and fast the extracted core reads psrr_217 91.44 and 81.99 dB, PSRR at 20 kHz
+71.8 and 74.0 dB, psrr_1meg 54.5 and 52.6 dB and pdrv_follows_vdd 3.01% and 3.00%.
+At typical, wake reads 107.6 us to settle, 0.824 mA of quiescent current and 1.75 mA
+of peak speaker current (90,332 time points in 426 s), and noise 19.96 uVrms.
+
+The planted slip of the technique now lands in the schematic and in the drawing
+alike. On the extraction it leaves psrr_217 within 0.04 dB, and fails
+pdrv_follows_vdd (43.1% at typical, 89.8% at fast) and psrr_1meg (39.4 and 32.9 dB).
+
 ## Set-up
 
 Two commands set up a fresh machine and run the work. The first runs the
@@ -82,6 +154,9 @@ tests of the measurement code.
 make typical
 make test
 ```
+
+`make typical` first draws the core (`make layout`), which needs KLayout's Python
+(`$PYTHON_EXE`) and the kit under `$PDK_ROOT`.
 
 `signoff` is a required tool: it runs every bench at every corner and holds each
 figure to the specification. `.ci/run` ends with `signoff run signoff/mikora.toml`
@@ -101,8 +176,11 @@ benches through `signoff sim` at typical, slow and fast, outside CI:
 
 ## Simulation cost
 
-Wall time of one run of each bench at typical, one ngspice thread each, on this
-machine; pd runs at fast, its only corner. A 1 MHz supply edge costs 26 to 35
+Wall time of one run of each bench at typical on the schematic, one ngspice thread
+each, on this machine; pd runs at fast, its only corner. On the extracted core psrr,
+loop and thd took two to three times as long as on the schematic in runs made side
+by side (see Layout), and the CI time below has not been measured again since the
+core was drawn. A 1 MHz supply edge costs 26 to 35
 accepted time points in thd and 52 to 70 in func, where the d_cosim instance makes
 ngspice lower its truncation tolerance.
 
@@ -148,6 +226,7 @@ with the DAC asleep at 0 V.
 | rtl/ | sequencer.sv |
 | benches/ | ngspice decks, the sequencer's d_cosim wrapper, run_decks.py for two-deck benches |
 | measure/ | THD, PSRR, settling, ringing and loop-margin code for the benches' scripts |
+| layout/ | core.py, which draws the core, and picture.py, which draws doc/core_layout.png |
 | tests/ | pytest of the measurement code; tests/faults holds planted faults |
-| signoff/ | configuration, the copied limits, the pending list |
-| doc/ | design review table, design failure notes, notes on the supply paths and the output peaks |
+| signoff/ | configurations of the macro and of the drawn core, the copied limits, the pending list |
+| doc/ | design review table, design failure notes, notes on the supply paths and the output peaks, the picture of the layout |
