@@ -238,7 +238,7 @@ def micron(value):
 
 
 def finger_width(device, count, fingers):
-    kind, *_nets, width, length, ng = MOS[device]
+    _kind, *_nets, width, length, ng = MOS[device]
     fingers = fingers or max(1, ng // count)
     finger = width / count / fingers
     if abs(finger * 100 - round(finger * 100)) > 1e-6 or finger < 0.3:
@@ -247,7 +247,7 @@ def finger_width(device, count, fingers):
 
 
 def mos_unit(core, channel, x, device, count, fingers, nets=None):
-    """One PCell of a transistor, its gate contact and its pins. Returns the right edge it takes."""
+    """One PCell of a transistor, its gate contact and its pins: the right edge it takes, and its height."""
     kind, drain, gate, source, _body, *_ = MOS[device]
     finger, length, fingers = finger_width(device, count, fingers)
     if nets:
@@ -274,7 +274,7 @@ def mos_unit(core, channel, x, device, count, fingers, nets=None):
         core.pin(channel, net, strip_x, rows[0], width=stub, strapped=strapped)
 
     # GATE
-    # Fingers join in a poly bar above the channel region; the contact sits right of the active.
+    # Fingers join in a poly bar above the active; the contact sits right of it.
     contact_x = right - 0.15 + stub / 2 + 0.45
     for finger_index in range(fingers):
         poly_x = x + 0.34 + finger_index * pitch
@@ -309,7 +309,6 @@ def well_taps(core, channel, kind, body, left, right, bottom, top):
         if kind == "n":
             core.box("pSD", left - 0.1, y - 0.1, right + 0.1, y + 0.7)
     core.square("Via1", left + 0.25, top + 0.3, VIA)
-    core.box("Metal1", left + 0.145, top + 0.1, left + 0.355, top + 0.5)
     core.pin(channel, body, left + 0.25, top + 0.3)
     if kind == "p":
         core.box("NWell", left - 0.7, bottom - 0.7, right + 0.7, top + 1.3)
@@ -317,7 +316,7 @@ def well_taps(core, channel, kind, body, left, right, bottom, top):
 
 
 def draw_row(core, channel, groups):
-    """A row of groups with its active regions from y = 0. Returns the height up to its channel."""
+    """A row of groups with its active regions from y = 0: its height up to the channel, and its right edge."""
     x, spans, heights = 0.0, [], [0.0]
     for body, members in groups:
         left = x
