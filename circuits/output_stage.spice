@@ -1,8 +1,10 @@
 .subckt output_stage VDD VSS EN ENB IB PDRV NDRV OUT
 
 * OUTPUT PAIR
-xmp OUT PDRV VDD VDD sg13_hv_pmos w=800u l=0.5u ng=40     $ 25 mA at 0.65 V with PDRV at 1.2 V, ss -40 C and ff 85 C on 3.0 V
-xmn OUT NDRV VSS VSS sg13_hv_nmos w=280u l=0.5u ng=40     $ 25 mA at 0.65 V with NDRV at VDD - 1.2 V; 7 um fingers, as the replica
+* At fast on 3.0 V the PMOS reaches triode by 30 mV at the 25 mA peak. THD at 10 mW
+* there and at ss and 85 C stays below -75 dB, so they are not widened further.
+xmp OUT PDRV VDD VDD sg13_hv_pmos w=800u l=0.5u ng=40     $ 25 mA at 0.7 V with PDRV at 1.26 to 1.36 V on 3.0 V
+xmn OUT NDRV VSS VSS sg13_hv_nmos w=280u l=0.5u ng=40     $ 25 mA at 0.7 V with NDRV at 1.53 V on 3.0 V; 7 um fingers, as the replica
 
 * FLOATING CLASS-AB PAIR
 xmabp NDRV VBP PDRV PDRV sg13_hv_pmos w=8u l=1u           $ own well at PDRV, matched to the replica
