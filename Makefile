@@ -29,3 +29,82 @@ signoff: $(VENV)/done rtl
 
 clean:
 	rm -rf build
+
+
+# RECORDS OUTSIDE CI
+# No row reads these benches and the passive corners live only in a scratch copy,
+# so signoff run leaves all of them out. Each run leaves build/records/RECORD/RUN.log,
+# which begins with its command, and benches/record_tables.py writes the tables of
+# doc/crossings.md from those logs. Two simulations run at a time.
+RECORDS := build/records
+SCRATCH := $(RECORDS)/crossings/project
+SIM_JOBS := 2
+CORNERS := typical slow fast
+
+.PHONY: records crossings supply-order wake-asleep rail-ramps pd-long
+
+# $(1) record, $(2) run, $(3) project folder, $(4) bench, corner and crossing
+define record_run
+$(RECORDS)/$(1)/$(2).log: | $(filter-out .,$(3))
+	@mkdir -p $$(@D)
+	@echo "$(1) $(2)"
+	@cd $(3) && command="signoff sim signoff/mikora.toml $(4) --samples 0"; \
+	  { echo "folder: $(3)"; echo "command: $$$$command"; \
+	    $$$$command -j 1 --out $(CURDIR)/$(RECORDS)/$(1)/$(2); echo "exit status: $$$$?"; } > $(CURDIR)/$$@ 2>&1
+RECORD_LOGS_$(1) += $(RECORDS)/$(1)/$(2).log
+endef
+
+# $(1) target, $(2) record
+define record_target
+$(1): $(VENV)/done rtl
+	rm -rf $(RECORDS)/$(2)
+	$$(MAKE) --no-print-directory -j$(SIM_JOBS) $$(RECORD_LOGS_$(2))
+	$(PYTHON) benches/record_tables.py doc/crossings.md $(2)
+endef
+
+# CROSSINGS
+# Each block's shortest bench; dcpeak joins once the configuration has it.
+CROSSING_BENCHES := startup cmbuf shift psrr loop $(if $(shell grep -s '^name = "dcpeak"' signoff/mikora.toml),dcpeak)
+crossing_ss_cold_3v6 := --corner slow --at vdd=3.6
+crossing_ff_hot_3v0 := --corner fast --at vdd=3.0
+crossing_ss_hot_3v0 := --corner slow --at temp=85
+crossing_ff_cold_3v6 := --corner fast --at temp=-40
+$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,ss_cold_3v6 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6,\
+  $(eval $(call record_run,crossings,$(bench).$(crossing),.,$(bench) $(crossing_$(crossing))))))
+$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,ss_low_rc ff_high_rc,\
+  $(eval $(call record_run,crossings,$(bench).$(corner),$(SCRATCH),$(bench) --corner $(corner)))))
+
+# The passive corners exist only in this copy, whose limits file gains them.
+$(SCRATCH):
+	mkdir -p $@/build
+	rsync -a --exclude /build --exclude /.git --exclude .pytest_cache ./ $@/
+	cp -r build/rtl $@/build/
+	cat benches/passive_corners.toml >> $@/signoff/mikora.limits.toml
+
+# SUPPLY ORDER, WAKE-UP AFTER THE DAC SLEPT, POWER-DOWN OVER 240 US
+$(foreach bench,supply_vdd_first supply_vddd_first,$(foreach corner,$(CORNERS),\
+  $(eval $(call record_run,supply_order,$(bench).$(corner),.,$(bench) --corner $(corner)))))
+$(eval $(call record_run,supply_order,supply_vdd_first.slow_4ms,.,supply_vdd_first --corner slow --at t_stop=4e-3))
+$(foreach bench,wake_asleep wake offdrain,$(foreach corner,$(CORNERS),\
+  $(eval $(call record_run,wake_dac_asleep,$(bench).$(corner),.,$(bench) --corner $(corner)))))
+$(foreach corner,$(CORNERS),$(eval $(call record_run,pd_long,pd_long.$(corner),.,pd_long --corner $(corner))))
+
+# SUPPLY RAMPS
+# The from-rest ramp (5 us) and slower ones, at typical and at ff, 85 C and 3.0 V.
+RAMPS := --at t_ramp=5e-6,1e-4,1e-3
+CHARGES := --at v_couple=0,1.5
+$(eval $(call record_run,rail,rail.typical,.,rail --corner typical $(RAMPS) $(CHARGES)))
+$(eval $(call record_run,rail,rail.ff_hot_3v0,.,rail --corner fast --at vdd=3.0 $(RAMPS) $(CHARGES)))
+$(eval $(call record_run,rail,rail_cycle.typical,.,rail_cycle --corner typical $(RAMPS)))
+$(eval $(call record_run,rail,rail_cycle.ff_hot_3v0,.,rail_cycle --corner fast --at vdd=3.0 $(RAMPS)))
+
+$(eval $(call record_target,crossings,crossings))
+$(eval $(call record_target,supply-order,supply_order))
+$(eval $(call record_target,wake-asleep,wake_dac_asleep))
+$(eval $(call record_target,rail-ramps,rail))
+$(eval $(call record_target,pd-long,pd_long))
+
+records: $(VENV)/done rtl
+	rm -rf $(RECORDS)
+	$(MAKE) --no-print-directory -j$(SIM_JOBS) $(foreach record,crossings supply_order wake_dac_asleep rail pd_long,$(RECORD_LOGS_$(record)))
+	$(PYTHON) benches/record_tables.py doc/crossings.md crossings supply_order wake_dac_asleep rail pd_long

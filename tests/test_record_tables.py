@@ -1,0 +1,75 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SOURCE = Path(__file__).resolve().parent.parent / "benches" / "record_tables.py"
+spec = importlib.util.spec_from_file_location("record_tables", SOURCE)
+record_tables = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(record_tables)
+
+
+def write_log(folder, name, body, status=0, command="signoff sim signoff/mikora.toml psrr --corner slow --samples 0"):
+    path = folder / f"{name}.log"
+    path.write_text(f"folder: .\ncommand: {command}\n{body}\nexit status: {status}\n")
+    return path
+
+
+MET = """psrr slow vdd=3.6: ibias_ua=7.6, psrr_217_db=79.992, pdrv_track_pct=2.0603
+row psrr_217, met on the schematic: 79.9921 dB (at least 70) at slow vdd=3.6
+row pdrv_follows_vdd, missed on the schematic: 12.5 % (at most 10) at slow vdd=3.6
+Not a sign-off. Schematic of bias; runs in build/x/spec"""
+
+
+def test_rows_keep_their_value_limit_and_status(tmp_path):
+    log = record_tables.read_log(write_log(tmp_path, "psrr.ss_cold_3v6", MET))
+    assert [row["name"] for row in log["rows"]] == ["psrr_217", "pdrv_follows_vdd"]
+    assert log["rows"][0]["value"] == pytest.approx(79.9921)
+    assert log["rows"][0]["limit"] == "at least 70"
+    assert log["rows"][1]["status"] == "missed on the schematic"
+    assert log["runs"][0]["at"] == {"vdd": "3.6"}
+    assert log["runs"][0]["figures"]["pdrv_track_pct"] == pytest.approx(2.0603)
+
+
+def test_a_run_without_its_figure_is_never_a_pass(tmp_path):
+    run_log = tmp_path / "run.log"
+    run_log.write_text("ibias_ua = 2.1\nbias current outside 5 to 15 uA, or the speaker not idle: no figures\n")
+    body = (f"psrr slow vdd=3.6: ibias_ua=2.1, idle_load_mv=40\n"
+            f"row psrr_217, not measured: 1 of 1 runs gave no value: at slow vdd=3.6, no line 'psrr_217_db = number' "
+            f"was printed; see {run_log}")
+    log = record_tables.read_log(write_log(tmp_path, "psrr.ss_cold_3v6", body, status=1))
+    lines = record_tables.crossings_table([log])
+    assert "psrr_217: no figure" in lines[2]
+    assert "met" not in lines[2]
+    assert any("bias current outside 5 to 15 uA" in line for line in lines)
+
+
+def test_figures_table_keeps_each_run_and_names_a_void_one(tmp_path):
+    first = write_log(tmp_path, "rail.typical", "rail typical t_ramp=5e-06 v_couple=1.5: ipeak_ma=26.5, load_low=-0.85..-0.84")
+    second = write_log(tmp_path, "rail.fast", "rail fast t_ramp=0.001 v_couple=0.0: the measure x found nothing, "
+                                              "and other figures rest on it; see run.log", status=1)
+    logs = [record_tables.read_log(first), record_tables.read_log(second)]
+    lines = record_tables.figures_table(logs, [("Peak (mA)", "ipeak_ma"), ("Low (V)", "load_low")], ["rail"])
+    assert "ramp 5 us, capacitor 1.5 V" in lines[0]
+    assert lines[2] == "| Peak (mA) | 26.5 |"
+    assert lines[3] == "| Low (V) | -0.84 |"
+    assert any("t_ramp=0.001" not in line and "found nothing" in line for line in lines)
+
+
+def test_missing_and_garbled_logs_fail(tmp_path):
+    with pytest.raises(record_tables.RecordError):
+        record_tables.read_log(tmp_path / "absent.log")
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("psrr slow: psrr_217_db=80\n")
+    with pytest.raises(record_tables.RecordError):
+        record_tables.read_log(garbled)
+    with pytest.raises(record_tables.RecordError):
+        record_tables.figures_table([], [("Peak (mA)", "ipeak_ma")], ["rail"])
+
+
+def test_a_document_without_its_markers_fails():
+    with pytest.raises(record_tables.RecordError):
+        record_tables.replace_block("# Notes\n", "crossings", ["| a |"])
+    text = "a\n<!-- begin crossings: written by benches/record_tables.py -->\nold\n<!-- end crossings -->\nb\n"
+    assert "new" in record_tables.replace_block(text, "crossings", ["new"])
+    assert "old" not in record_tables.replace_block(text, "crossings", ["new"])
