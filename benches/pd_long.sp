@@ -28,7 +28,7 @@ xload out load headphone
 * As in the pd bench, uic starts every node at zero but the preset coupling capacitor.
 
 .control
-save i(vsupply)
+save i(vsupply) v(xdut.xloops.xcore.xout.rn) @n.xdut.xloops.xcore.xout.xmabn.nsg13_hv_nmos[ids]
 tran 1n 400u 0 100n uic
 meas tran supply_run avg i(vsupply) from=130u to=150u
 let irun_ma = -supply_run * 1e3
@@ -54,6 +54,12 @@ echo "ipd_40us_na = $&ipd_40us_na"
 echo "ipd_90us_na = $&ipd_90us_na"
 echo "ipd_140us_na = $&ipd_140us_na"
 echo "ipd_210us_na = $&ipd_210us_na"
+
+* The floating NMOS of the class-AB pair, between the two parked output gates
+meas tran rn_last avg v(xdut.xloops.xcore.xout.rn) from=370u to=400u
+meas tran floating_last avg @n.xdut.xloops.xcore.xout.xmabn.nsg13_hv_nmos[ids] from=370u to=400u
+let ifloating_210us_na = floating_last * 1e9
+echo "ifloating_210us_na = $&ifloating_210us_na"
 .endc
 
 .end

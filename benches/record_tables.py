@@ -48,7 +48,7 @@ def read_log(path):
             log["rows"].append(judged_row(row))
         elif figures and not line.startswith("Not a sign-off"):
             log["runs"].append(run_figures(figures))
-    return log
+    return complete(log)
 
 
 def judged_row(match):
@@ -61,8 +61,13 @@ def judged_row(match):
 
 def run_figures(match):
     run = {"bench": match["bench"], "corner": match["corner"],
-           "at": dict(pair.split("=", 1) for pair in match["at"].split()), "figures": {}, "void": None}
-    pairs = [pair.split("=", 1) for pair in match["rest"].split(", ")]
+           "at": dict(pair.split("=", 1) for pair in match["at"].split()), "figures": {}, "void": None, "cut": False}
+    rest = match["rest"]
+    # signoff prints the first figures of a run and counts the others.
+    cut = re.search(r" and \d+ more$", rest)
+    if cut:
+        rest, run["cut"] = rest[:cut.start()], True
+    pairs = [pair.split("=", 1) for pair in rest.split(", ")]
     if all(len(pair) == 2 for pair in pairs):
         for name, value in pairs:
             # A name printed more than once shows as least..greatest; the greatest stands.
@@ -70,6 +75,41 @@ def run_figures(match):
     else:
         run["void"] = match["rest"]
     return run
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+def printed_figures(folder):
+    """Every 'name = number' of a run's logs, the last of each name, as signoff reads them."""
+    figures = {}
+    for name in ["run.log", "post.log", "command.log"]:
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = PRINTED.match(line)
+                if match:
+                    figures[match[1]] = float(match[2])
+    return figures
+
+
+def run_folder(log, run):
+    words = [run["corner"]] + [f"{name}_{value}" for name, value in run["at"].items()]
+    return log["path"].with_suffix("") / "spec" / run["bench"] / "_".join(words)
+
+
+def complete(log):
+    """Each run's figures from its own logs, since signoff's summary line stops after a few dozen."""
+    for run in log["runs"]:
+        if run["void"]:
+            continue
+        folder = run_folder(log, run)
+        if folder.is_dir():
+            run["figures"].update(printed_figures(folder))
+        elif run["cut"]:
+            raise RecordError(f"{log['path']}: the figures of {run['bench']} {run['corner']} are cut short "
+                              f"and {folder} is missing")
+    return log
 
 
 def reason(log):
@@ -115,7 +155,7 @@ def cell(value, digits=3):
 
 
 def crossings_table(logs):
-    lines = ["| Block | Bench | Crossing | Corner of the run | Rows of the specification | Command |",
+    lines = ["| Block | Bench | Crossing | As run | Rows of the specification | Command |",
              "|---|---|---|---|---|---|"]
     missing = []
     for log in logs:
@@ -131,7 +171,7 @@ def crossings_table(logs):
             parts.append("no figure")
         if not judged or any("value" not in row for row in judged):
             missing.append((log, bench, crossing))
-        folder = "" if log["folder"] == "." else f"in {Path(log['folder']).relative_to('build/records/crossings').as_posix()}/ of the scratch copy: "
+        folder = "" if log["folder"] == "." else f"in the scratch copy {log['folder']}: "
         lines.append(f"| {BLOCKS.get(bench, bench)} | {bench} | {CROSSINGS[crossing]} | {corner_of(log)} | "
                      f"{'<br>'.join(parts)} | {folder}`{log['command']}` |")
     lines.append("")
@@ -156,6 +196,8 @@ SUPPLY_ORDER = [
     ("Peak VDDD current (uA)", "ivddd_peak_ua"),
     ("VDD current over the last 10 us (nA)", "ivdd_end_na"),
     ("VDDD current over the last 10 us (nA)", "ivddd_end_na"),
+    ("Floating class-AB NMOS, current over the last 10 us (nA)", "ifloating_end_na"),
+    ("Its gate RN over the last 10 us (V)", "rn_end"),
     ("OUT while VDD ramps, lowest and highest (mV)", ("vdd_out_low", "vdd_out_high"), 1e3),
     ("Speaker while VDD ramps (mV)", ("vdd_load_low", "vdd_load_high"), 1e3),
     ("OUT while VDDD ramps (mV)", ("vddd_out_low", "vddd_out_high"), 1e3),
@@ -195,7 +237,9 @@ RAIL_CYCLE = [
 ]
 PD_LONG = [("RUN current before EN falls (mA)", "irun_ma")] + [
     (f"{start} to {stop} us after EN falls (nA)", f"ipd_{start}us_na")
-    for start, stop in [(10, 20), (20, 30), (40, 50), (90, 140), (140, 190), (210, 240)]]
+    for start, stop in [(10, 20), (20, 30), (40, 50), (90, 140), (140, 190), (210, 240)]] + [
+    ("Floating class-AB NMOS, 210 to 240 us (nA)", "ifloating_210us_na"),
+    ("Its gate RN, 210 to 240 us (V)", "rn_last")]
 
 
 def value_text(figures, name, scale=1, digits=3):

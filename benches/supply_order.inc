@@ -41,6 +41,7 @@ xload out load headphone
 save v(vdd) v(vddd) v(out) v(load) i(vsupply) i(vlogic)
 + v(xdut.xloops.bias_en) v(xdut.xloops.bias_enb) v(xdut.xloops.amp_en) v(xdut.xloops.amp_enb)
 + v(xdut.xloops.clamp) v(xdut.xloops.clampb)
++ v(xdut.xloops.xcore.xout.rn) @n.xdut.xloops.xcore.xout.xmabn.nsg13_hv_nmos[ids]
 tran 1n $&t_stop 0 100n uic
 
 * SHIFTER OUTPUTS
@@ -80,6 +81,10 @@ meas tran vdd_peak min i(vsupply) from=0.5u to=$&t_stop
 meas tran vddd_peak min i(vlogic) from=0.5u to=$&t_stop
 meas tran vdd_end avg i(vsupply) from=$&last_window to=$&t_stop
 meas tran vddd_end avg i(vlogic) from=$&last_window to=$&t_stop
+* The floating NMOS of the class-AB pair, between the two parked output gates
+meas tran rn_end avg v(xdut.xloops.xcore.xout.rn) from=$&last_window to=$&t_stop
+meas tran floating_end avg @n.xdut.xloops.xcore.xout.xmabn.nsg13_hv_nmos[ids] from=$&last_window to=$&t_stop
+let ifloating_end_na = floating_end * 1e9
 let ivdd_peak_ua = -vdd_peak * 1e6
 let ivddd_peak_ua = -vddd_peak * 1e6
 let ivdd_end_na = -vdd_end * 1e9
@@ -88,6 +93,7 @@ echo "ivdd_peak_ua = $&ivdd_peak_ua"
 echo "ivddd_peak_ua = $&ivddd_peak_ua"
 echo "ivdd_end_na = $&ivdd_end_na"
 echo "ivddd_end_na = $&ivddd_end_na"
+echo "ifloating_end_na = $&ifloating_end_na"
 
 * SPEAKER
 * Each rail's ramp and the 10 us after it.

@@ -73,3 +73,17 @@ def test_a_document_without_its_markers_fails():
     text = "a\n<!-- begin crossings: written by benches/record_tables.py -->\nold\n<!-- end crossings -->\nb\n"
     assert "new" in record_tables.replace_block(text, "crossings", ["new"])
     assert "old" not in record_tables.replace_block(text, "crossings", ["new"])
+
+
+def test_figures_beyond_the_summary_come_from_the_run_logs(tmp_path):
+    body = "supply_vdd_first slow t_stop=0.004: shift_on_ns=1228.5, load_low=-2.9e-08 and 2 more"
+    with pytest.raises(record_tables.RecordError):
+        record_tables.read_log(write_log(tmp_path, "supply_vdd_first.slow_4ms", body))
+    folder = tmp_path / "supply_vdd_first.slow_4ms" / "spec" / "supply_vdd_first" / "slow_t_stop_0.004"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Doing analysis at TEMP = -40.0\nload_high           =  6.5e-04 at=  2.6e-06\n"
+                                    "ipeak_ma = 0.0203\n")
+    log = record_tables.read_log(write_log(tmp_path, "supply_vdd_first.slow_4ms", body))
+    assert log["runs"][0]["figures"]["ipeak_ma"] == pytest.approx(0.0203)
+    assert log["runs"][0]["figures"]["load_high"] == pytest.approx(6.5e-4)
+    assert log["runs"][0]["figures"]["load_low"] == pytest.approx(-2.9e-8)

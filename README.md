@@ -57,9 +57,11 @@ The project adds rows of its own in `signoff/mikora.toml`:
 | off_drain: current out of OUT in OFF with IN at 0 V | at most 10 nA | 6e-5 nA | 0.015 nA, fast | offdrain |
 
 At typical the pd bench's window (90 to 140 us after EN falls) still holds the tail of
-floating nodes settling by leakage. A longer pd run outside CI, to 400 us with more
-windows, read 2.7 uA 10 us after the edge and 22 nA after 210 us at typical, and
-13 nA within 50 us at fast.
+floating nodes settling by leakage. `make pd-long` runs the pd bench to 400 us with
+more windows at the three corners, outside CI. It reads 3.5 uA 10 to 20 us after the
+edge and 21 nA 210 to 240 us after it at typical, and 13 nA 40 to 50 us after it at
+fast. At slow, which no row bounds, the OFF current is still 12.9 uA 210 to 240 us
+after the edge, through the floating class-AB NMOS (see `doc/failures.md`).
 
 The wake bench also prints the peak speaker current during wake-up: 1.7 mA at
 typical and at slow and 0.6 mA at fast, against a target of 1 mA (see
@@ -82,6 +84,11 @@ tests of the measurement code.
 make typical
 make test
 ```
+
+`make records` runs the benches that CI leaves out (each block's bench at the
+crossings of the corners, both supply orders, a wake-up after the DAC slept, supply
+ramps and a longer power-down) through `signoff sim`, and writes their tables into
+`doc/crossings.md`. Each of them also has a target of its own, listed there.
 
 `signoff` is a required tool: it runs every bench at every corner and holds each
 figure to the specification. `.ci/run` ends with `signoff run signoff/mikora.toml`
@@ -141,4 +148,4 @@ with the DAC asleep at 0 V.
 | measure/ | THD, PSRR, settling, ringing and loop-margin code for the benches' scripts |
 | tests/ | pytest of the measurement code; tests/faults holds planted faults |
 | signoff/ | configuration, the copied limits, the pending list |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes and the runs outside CI |

@@ -68,9 +68,34 @@ idles at 1.5 V while the macro powers up and steps to the peak at 150 us.
 An operating point of OFF leaves OUT, VCMB and INN floating, Newton fails, and the
 transient fallback does not keep the preset, so OUT woke from 0 V and pushed 47 mA
 into the speaker. The benches that start from rest (func, wake, pd, offdrain, and thd,
-which powers up in RUN) now start with uic and only the coupling capacitor and the
-rail preset. The rail starts at 1.5 V and rises in 2 us: from 0 V the drain junction
-of the output PMOS, 1.5 V forward, stopped the run at 0.1 ns at fast.
+which powers up in RUN) now start with uic and only the coupling capacitor preset.
+Their rail rises from 0 V in 5 us. With the capacitor charged and the rail at 0 V, the
+output PMOS conducts backwards from OUT into VDD, its gate left at the dead rail and
+coupled below it. OUT falls to 0.65 V within 10 ns at ff, 85 C, 3.0 V and the speaker
+sees -0.85 V, which is back under 0.1 V after 1.4 us, long before EN rises at 10 us.
+The rail bench repeats that start with the enables at OFF (Runs outside CI, section
+Supply ramps).
+
+## Charged coupling capacitor on a low rail
+The pull of OUT towards the rail in the from-rest benches raised the question whether
+a real supply does the same. The rail and rail_cycle benches (Runs outside CI, section
+Supply ramps) show that it depends on the charge of the capacitor, not on the ramp:
+- A first power-up after a long time without supply finds the capacitor empty, and the
+  speaker sees at most 2.5 mV for ramps of 5 us, 100 us and 1 ms.
+- With the capacitor at 1.5 V the backwards PMOS pulls OUT to 0.65 to 0.67 V within
+  10 ns at every ramp, and the speaker takes 26 to 27 mA. A slower ramp only makes it
+  last longer: over 0.1 V for 1.2 to 1.4 us with 5 us, 24 to 28 us with 100 us and 232
+  to 278 us with 1 ms.
+- The capacitor keeps its charge through a long OFF with VDD present, and then meets a
+  low rail whenever the supply is removed. As VDD falls, OUT follows it down to 0.89 to
+  0.96 V and the speaker carries 16.5 to 18.6 mA for as long as the rail stays low,
+  because 32 ohm and 220 uF discharge the capacitor with a time constant of 7 ms.
+
+So a real supply does this at power removal and when it returns after a dropout
+shorter than a few time constants, which is the state the from-rest benches start in.
+It does not at a first power-up. The macro cannot hold OUT while it has no supply, so
+this is left to the system (a supply that stays up until the capacitor is discharged,
+or the pop-suppressed ramp of later work).
 
 ## d_cosim runs once in a process
 The wake bench needs an operating point of RUN and a transient with the sequencer.
@@ -112,4 +137,15 @@ current turns the floating pair on and made it worse, so that was not kept.
 ## Open
 - The peak speaker current during wake-up is still above the 1 mA target at typical
   and slow.
+- RN, the gate of the floating class-AB NMOS, floats in OFF, and the RUN state or a
+  power-up leaves it high enough for that NMOS to conduct between the parked PDRV and
+  NDRV. At slow the OFF current is still 12.9 uA 210 to 240 us after EN falls and
+  7.0 uA 100 us after a power-up with EN low, 1.1 uA after 4 ms (Runs outside CI,
+  sections Supply order and Power-down over 240 us). At fast it is 3 nA, so the
+  power-down row does not see it. Parking RN and VBP in OFF made the wake-up click
+  worse (section Click at wake-up), so a fix must leave the wake-up as it is. None is
+  tried yet.
+- With VDDD absent, the level shifters sit nearer their ON levels for 0.9 to 1.2 us of
+  a 5 us VDD ramp, until VDD reaches 1.16 to 1.25 V and the leakers turn them OFF
+  (Runs outside CI, section Supply order). Nothing reaches the speaker.
 - The rppd resistors' noise was not yet checked against 4kTR in a .noise run.
