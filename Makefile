@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: rtl test typical signoff clean
+.PHONY: rtl test typical signoff paths dcpeak thd-levels clean
 
 rtl: build/rtl/sequencer.vvp
 
@@ -27,9 +27,39 @@ typical: $(VENV)/done rtl
 signoff: $(VENV)/done rtl
 	signoff run signoff/mikora.toml
 
+# BENCHES NO ROW READS
+# signoff run leaves out a bench that no row reads, so these targets run theirs at every corner.
+CORNERS := typical,slow,fast
+
+paths: $(VENV)/done
+	signoff sim signoff/mikora.toml paths --corner $(CORNERS) -j 2
+
+dcpeak: $(VENV)/done
+	signoff sim signoff/mikora.toml dcpeak --corner $(CORNERS) --at vdd=3.0 -j 2
+
+# THD AT LOW LEVELS
+# One timed signoff sim for each level and corner, two at a time, each in its own folder.
+THD_LEVELS := 1m 100u
+THD_RUNS := $(foreach level,$(THD_LEVELS),$(foreach corner,typical slow fast,thd-$(level)-$(corner)))
+THD_DIR := build/thd-levels
+
+thd-levels: $(VENV)/done
+	$(MAKE) -j 2 $(THD_RUNS)
+	@for run in $(THD_RUNS); do \
+	  echo "$$run: $$(grep -ho 'thd_db=[^,]*, thdn_db=[^ ,]*' $(THD_DIR)/$$run.log)" \
+	    "rows=$$(grep -h 'No. of Data Rows' $(THD_DIR)/$$run/spec/thd/*/run.log | awk '{print $$NF}')" \
+	    "seconds=$$(cat $(THD_DIR)/$$run.seconds)"; \
+	done
+
+.PHONY: $(THD_RUNS)
+$(THD_RUNS): thd-%:
+	@mkdir -p $(THD_DIR)
+	/usr/bin/time -f %e -o $(THD_DIR)/$@.seconds signoff sim signoff/mikora.toml thd \
+	  --corner $(word 2,$(subst -, ,$*)) --at vdd=3.0 --at level=$(word 1,$(subst -, ,$*)) \
+	  --out $(THD_DIR)/$@ > $(THD_DIR)/$@.log 2>&1 || { cat $(THD_DIR)/$@.log; exit 1; }
+
 clean:
 	rm -rf build
-
 
 # RECORDS OUTSIDE CI
 # No row reads these benches and the passive corners live only in a scratch copy,
@@ -39,7 +69,7 @@ clean:
 RECORDS := build/records
 SCRATCH := $(RECORDS)/crossings/project
 SIM_JOBS := 2
-CORNERS := typical slow fast
+RECORD_CORNERS := typical slow fast
 
 .PHONY: records crossings supply-order wake-asleep rail-ramps pd-long
 
@@ -82,12 +112,12 @@ $(SCRATCH):
 	cat benches/passive_corners.toml >> $@/signoff/mikora.limits.toml
 
 # SUPPLY ORDER, WAKE-UP AFTER THE DAC SLEPT, POWER-DOWN OVER 240 US
-$(foreach bench,supply_vdd_first supply_vddd_first,$(foreach corner,$(CORNERS),\
+$(foreach bench,supply_vdd_first supply_vddd_first,$(foreach corner,$(RECORD_CORNERS),\
   $(eval $(call record_run,supply_order,$(bench).$(corner),.,$(bench) --corner $(corner)))))
 $(eval $(call record_run,supply_order,supply_vdd_first.slow_4ms,.,supply_vdd_first --corner slow --at t_stop=4e-3))
-$(foreach bench,wake_asleep wake offdrain,$(foreach corner,$(CORNERS),\
+$(foreach bench,wake_asleep wake offdrain,$(foreach corner,$(RECORD_CORNERS),\
   $(eval $(call record_run,wake_dac_asleep,$(bench).$(corner),.,$(bench) --corner $(corner)))))
-$(foreach corner,$(CORNERS),$(eval $(call record_run,pd_long,pd_long.$(corner),.,pd_long --corner $(corner))))
+$(foreach corner,$(RECORD_CORNERS),$(eval $(call record_run,pd_long,pd_long.$(corner),.,pd_long --corner $(corner))))
 
 # SUPPLY RAMPS
 # The from-rest ramp (5 us) and slower ones, at typical and at ff, 85 C and 3.0 V.

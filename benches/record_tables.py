@@ -154,6 +154,35 @@ def cell(value, digits=3):
     return f"{value:.{digits - 1}e}"
 
 
+# Benches that no row reads, with the figures that bear on a row: heading, the figures
+# of which the least is the worst, and the row with its limit.
+UNREAD = {
+    "dcpeak": [
+        ("Rf loop into 32 ohm and 200 pF, worst of idle, source and sink",
+         ["pm_idle_load_deg", "pm_source_load_deg", "pm_sink_load_deg"], "deg", "pm_load, at least 50"),
+        ("Rf loop into 200 pF, worst of idle, source and sink",
+         ["pm_idle_cap_deg", "pm_source_cap_deg", "pm_sink_cap_deg"], "deg", "pm_cap, at least 50"),
+    ],
+}
+
+
+def unread_parts(log, bench):
+    """The worst of each group of figures, with its row's limit; signoff judges none of them."""
+    parts, complete = [], True
+    figures = {}
+    for run in log["runs"]:
+        if run["bench"] == bench and not run["void"]:
+            figures.update(run["figures"])
+    for heading, names, unit, row in UNREAD[bench]:
+        found = [figures[name] for name in names if name in figures]
+        if len(found) < len(names):
+            parts.append(f"{heading}: no figure")
+            complete = False
+        else:
+            parts.append(f"{heading}: {cell(min(found), 4)} {unit} ({row}), no row reads it")
+    return parts, complete
+
+
 def crossings_table(logs):
     lines = ["| Block | Bench | Crossing | As run | Rows of the specification | Command |",
              "|---|---|---|---|---|---|"]
@@ -167,9 +196,13 @@ def crossings_table(logs):
                 parts.append(f"{row['name']}: {cell(row['value'], 4)} {row['unit']} ({row['limit']}), {row['status']}")
             else:
                 parts.append(f"{row['name']}: no figure")
-        if not judged:
+        complete = bool(judged) and all("value" in row for row in judged)
+        if bench in UNREAD:
+            unread, complete = unread_parts(log, bench)
+            parts += unread
+        elif not judged:
             parts.append("no figure")
-        if not judged or any("value" not in row for row in judged):
+        if not complete:
             missing.append((log, bench, crossing))
         folder = "" if log["folder"] == "." else f"in the scratch copy {log['folder']}: "
         lines.append(f"| {BLOCKS.get(bench, bench)} | {bench} | {CROSSINGS[crossing]} | {corner_of(log)} | "

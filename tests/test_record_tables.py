@@ -87,3 +87,24 @@ def test_figures_beyond_the_summary_come_from_the_run_logs(tmp_path):
     assert log["runs"][0]["figures"]["ipeak_ma"] == pytest.approx(0.0203)
     assert log["runs"][0]["figures"]["load_high"] == pytest.approx(6.5e-4)
     assert log["runs"][0]["figures"]["load_low"] == pytest.approx(-2.9e-8)
+
+
+@pytest.mark.parametrize("first, second", [(73.0, 61.5), (61.5, 73.0)])
+def test_an_unread_bench_gives_its_worst_figure_against_the_row(tmp_path, first, second):
+    body = (f"dcpeak fast vdd=3.0: pm_idle_load_deg=70, pm_source_load_deg={first}, pm_sink_load_deg={second}, "
+            f"pm_idle_cap_deg=75, pm_source_cap_deg=74, pm_sink_cap_deg=76")
+    log = record_tables.read_log(write_log(tmp_path, "dcpeak.ff_hot_3v0", body, status=0))
+    lines = record_tables.crossings_table([log])
+    assert "worst of idle, source and sink: 61.5 deg (pm_load, at least 50)" in lines[2]
+    assert ": 74 deg (pm_cap, at least 50)" in lines[2]
+    assert lines[-1] == "Every run gave its figures."
+
+
+def test_an_unread_bench_without_a_case_gave_no_figure(tmp_path):
+    run_log = tmp_path / "command.log"
+    run_log.write_text("Error: no settled, live operating point in the sink case\n")
+    body = f"dcpeak slow: pm_idle_load_deg=70, pm_source_load_deg=72\nrow none, not measured: see {run_log}"
+    log = record_tables.read_log(write_log(tmp_path, "dcpeak.ss_low_rc", body, status=1))
+    lines = record_tables.crossings_table([log])
+    assert "worst of idle, source and sink: no figure" in lines[2]
+    assert any("no settled, live operating point" in line for line in lines)
