@@ -132,15 +132,20 @@ def reason(log):
 
 
 def corner_of(log):
-    """The corner as signoff's own deck states it, with VDDD."""
-    decks = sorted(Path(log["path"].with_suffix("")).glob("spec/*/*/run.sp"))
-    if not decks:
-        return ""
-    text = decks[0].read_text()
-    stated = re.search(r"^\* run at (.*)$", text, re.M)
+    """The corner as signoff's header for the run states it: models, temperature and supplies."""
+    folder = log["path"].with_suffix("") / "spec"
+    headers = sorted(folder.glob("*/*/header.spice")) or sorted(folder.glob("*/*/run.sp"))
+    if not headers:
+        return "no header found"
+    text = headers[0].read_text()
+    library = dict(re.findall(r"^\.lib \S*corner(MOShv|RES|CAP)\.lib \w+?_(\w+)$", text, re.M))
+    temperature = re.findall(r"^\.temp (\S+)", text, re.M)
+    vdd = re.findall(r"^\.param vdd=(\S+)", text, re.M)
     vddd = re.findall(r"^\.param vddd=(\S+)", text, re.M)
-    corner = stated[1].replace(" v,", " V,").replace(" c,", " C,") if stated else ""
-    return corner + (f", VDDD {vddd[-1]} V" if vddd else "")
+    if len(library) != 3 or not temperature or not vdd or not vddd:
+        return "header not understood"
+    return (f"{library['MOShv']}, {float(vdd[-1]):g} V, {float(temperature[-1]):g} C, res {library['RES']}, "
+            f"cap {library['CAP']}, VDDD {float(vddd[-1]):g} V")
 
 
 # TABLES

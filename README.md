@@ -59,7 +59,7 @@ The project adds rows of its own in `signoff/mikora.toml`:
 At typical the pd bench's window (90 to 140 us after EN falls) still holds the tail of
 floating nodes settling by leakage. `make pd-long` runs the pd bench to 400 us with
 more windows at the three corners, outside CI. It reads 3.5 uA 10 to 20 us after the
-edge and 21 nA 210 to 240 us after it at typical, and 13 nA 40 to 50 us after it at
+edge and 21 nA 210 to 240 us after it at typical, and 14 nA 40 to 50 us after it at
 fast. At slow, which no row bounds, the OFF current is still 12.9 uA 210 to 240 us
 after the edge, through the floating class-AB NMOS (see `doc/failures.md`).
 

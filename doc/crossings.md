@@ -9,7 +9,7 @@ two at a time. Every figure here comes from the schematic, since no layout is dr
 
 | Target | Benches | Section |
 |---|---|---|
-| `make crossings` | startup, cmbuf, shift, psrr, loop | Crossings |
+| `make crossings` | startup, cmbuf, shift, psrr, loop, dcpeak | Crossings |
 | `make supply-order` | supply_vdd_first, supply_vddd_first | Supply order |
 | `make wake-asleep` | wake_asleep, wake, offdrain | Wake-up after the DAC slept |
 | `make rail-ramps` | rail, rail_cycle | Supply ramps |
@@ -25,7 +25,9 @@ commit that carries it.
 ## Crossings
 
 Each block's shortest bench runs once at every crossing that the specification's
-ranges allow and the three corners leave out:
+ranges allow and the three corners leave out. The benches are startup for the bias,
+cmbuf, shift for the level shifters, and psrr, loop and dcpeak for the amplifier core.
+The crossings are:
 - ss at 3.6 V and -40 C, and ff at 3.0 V and 85 C (the corner with `--at vdd`);
 - ss at 85 C and 3.0 V, and ff at -40 C and 3.6 V (the corner with `--at temp`);
 - passives against transistors: ss MOS with bcs resistors and capacitors at 3.0 V and
@@ -37,57 +39,62 @@ limits file gains the two [[corner]] entries of benches/passive_corners.toml. Th
 locked limits file is not touched and the copy is never committed. A crossing keeps
 its corner's VDDD (1.08 V from slow, 1.32 V from fast). signoff judges each figure
 against the row that reads it, and the table quotes its verdict. The column As run is
-the header of the deck that signoff wrote for the run.
+read from the header that signoff wrote for the run.
 
 <!-- begin crossings: written by benches/record_tables.py -->
 | Block | Bench | Crossing | As run | Rows of the specification | Command |
 |---|---|---|---|---|---|
-| bias | startup | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | bias_startup: 0.1359 us (at most 20), met on the schematic | `signoff sim signoff/mikora.toml startup --corner slow --at vdd=3.6 --samples 0` |
-| bias | startup | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | bias_startup: 0.1459 us (at most 20), met on the schematic | `signoff sim signoff/mikora.toml startup --corner fast --at vdd=3.0 --samples 0` |
-| bias | startup | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | bias_startup: 0.1977 us (at most 20), met on the schematic | `signoff sim signoff/mikora.toml startup --corner slow --at temp=85 --samples 0` |
-| bias | startup | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | bias_startup: 0.09974 us (at most 20), met on the schematic | `signoff sim signoff/mikora.toml startup --corner fast --at temp=-40 --samples 0` |
-| bias | startup | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, hbt wcs, VDDD 1.08 V | bias_startup: 0.2203 us (at most 20), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml startup --corner ss_low_rc --samples 0` |
-| bias | startup | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, hbt bcs, VDDD 1.32 V | bias_startup: 0.1186 us (at most 20), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml startup --corner ff_high_rc --samples 0` |
-| cmbuf | cmbuf | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | cmbuf_pm: 95.76 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml cmbuf --corner slow --at vdd=3.6 --samples 0` |
-| cmbuf | cmbuf | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | cmbuf_pm: 94.46 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml cmbuf --corner fast --at vdd=3.0 --samples 0` |
-| cmbuf | cmbuf | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | cmbuf_pm: 92.32 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml cmbuf --corner slow --at temp=85 --samples 0` |
-| cmbuf | cmbuf | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | cmbuf_pm: 96.66 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml cmbuf --corner fast --at temp=-40 --samples 0` |
-| cmbuf | cmbuf | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, hbt wcs, VDDD 1.08 V | cmbuf_pm: 93.17 deg (at least 50), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml cmbuf --corner ss_low_rc --samples 0` |
-| cmbuf | cmbuf | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, hbt bcs, VDDD 1.32 V | cmbuf_pm: 96.31 deg (at least 50), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml cmbuf --corner ff_high_rc --samples 0` |
-| level_shift | shift | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | shifter_dark: 58.81 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner slow --at vdd=3.6 --samples 0` |
-| level_shift | shift | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | shifter_dark: 100.9 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner fast --at vdd=3.0 --samples 0` |
-| level_shift | shift | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | shifter_dark: 103.8 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner slow --at temp=85 --samples 0` |
-| level_shift | shift | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | shifter_dark: 56.11 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner fast --at temp=-40 --samples 0` |
-| level_shift | shift | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, hbt wcs, VDDD 1.08 V | shifter_dark: 65.12 ns (at most 1000), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml shift --corner ss_low_rc --samples 0` |
-| level_shift | shift | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, hbt bcs, VDDD 1.32 V | shifter_dark: 89.54 ns (at most 1000), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml shift --corner ff_high_rc --samples 0` |
-| core | psrr | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | psrr_217: 79.99 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.06 % (at most 10), met on the schematic | `signoff sim signoff/mikora.toml psrr --corner slow --at vdd=3.6 --samples 0` |
-| core | psrr | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | psrr_217: 81.67 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.476 % (at most 10), met on the schematic | `signoff sim signoff/mikora.toml psrr --corner fast --at vdd=3.0 --samples 0` |
-| core | psrr | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | psrr_217: 85.84 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.167 % (at most 10), met on the schematic | `signoff sim signoff/mikora.toml psrr --corner slow --at temp=85 --samples 0` |
-| core | psrr | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | psrr_217: 79.61 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.23 % (at most 10), met on the schematic | `signoff sim signoff/mikora.toml psrr --corner fast --at temp=-40 --samples 0` |
-| core | psrr | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, hbt wcs, VDDD 1.08 V | psrr_217: 97.32 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.673 % (at most 10), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml psrr --corner ss_low_rc --samples 0` |
-| core | psrr | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, hbt bcs, VDDD 1.32 V | psrr_217: 78.84 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.092 % (at most 10), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml psrr --corner ff_high_rc --samples 0` |
-| core | loop | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | pm_load: 71.25 deg (at least 50), met on the schematic<br>pm_cap: 76.93 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml loop --corner slow --at vdd=3.6 --samples 0` |
-| core | loop | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | pm_load: 66.68 deg (at least 50), met on the schematic<br>pm_cap: 73.43 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml loop --corner fast --at vdd=3.0 --samples 0` |
-| core | loop | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, hbt wcs, VDDD 1.08 V | pm_load: 70.3 deg (at least 50), met on the schematic<br>pm_cap: 76.74 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml loop --corner slow --at temp=85 --samples 0` |
-| core | loop | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, hbt bcs, VDDD 1.32 V | pm_load: 67.8 deg (at least 50), met on the schematic<br>pm_cap: 73.7 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml loop --corner fast --at temp=-40 --samples 0` |
-| core | loop | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, hbt wcs, VDDD 1.08 V | pm_load: 67.84 deg (at least 50), met on the schematic<br>pm_cap: 74.27 deg (at least 50), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml loop --corner ss_low_rc --samples 0` |
-| core | loop | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, hbt bcs, VDDD 1.32 V | pm_load: 70.26 deg (at least 50), met on the schematic<br>pm_cap: 76.34 deg (at least 50), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml loop --corner ff_high_rc --samples 0` |
+| bias | startup | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | bias_startup: 0.175 us (at most 20), met on the schematic | `signoff sim signoff/mikora.toml startup --corner slow --at vdd=3.6 --samples 0` |
+| bias | startup | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | bias_startup: 0.1709 us (at most 20), met on the schematic | `signoff sim signoff/mikora.toml startup --corner fast --at vdd=3.0 --samples 0` |
+| bias | startup | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | bias_startup: 0.2364 us (at most 20), met on the schematic | `signoff sim signoff/mikora.toml startup --corner slow --at temp=85 --samples 0` |
+| bias | startup | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | bias_startup: 0.1234 us (at most 20), met on the schematic | `signoff sim signoff/mikora.toml startup --corner fast --at temp=-40 --samples 0` |
+| bias | startup | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | bias_startup: 0.3119 us (at most 20), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml startup --corner ss_low_rc --samples 0` |
+| bias | startup | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | bias_startup: 0.1356 us (at most 20), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml startup --corner ff_high_rc --samples 0` |
+| cmbuf | cmbuf | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | cmbuf_pm: 95.76 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml cmbuf --corner slow --at vdd=3.6 --samples 0` |
+| cmbuf | cmbuf | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | cmbuf_pm: 94.46 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml cmbuf --corner fast --at vdd=3.0 --samples 0` |
+| cmbuf | cmbuf | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | cmbuf_pm: 92.32 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml cmbuf --corner slow --at temp=85 --samples 0` |
+| cmbuf | cmbuf | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | cmbuf_pm: 96.66 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml cmbuf --corner fast --at temp=-40 --samples 0` |
+| cmbuf | cmbuf | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | cmbuf_pm: 93.17 deg (at least 50), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml cmbuf --corner ss_low_rc --samples 0` |
+| cmbuf | cmbuf | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | cmbuf_pm: 96.31 deg (at least 50), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml cmbuf --corner ff_high_rc --samples 0` |
+| level_shift | shift | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | shifter_dark: 58.81 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner slow --at vdd=3.6 --samples 0` |
+| level_shift | shift | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | shifter_dark: 100.9 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner fast --at vdd=3.0 --samples 0` |
+| level_shift | shift | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | shifter_dark: 103.8 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner slow --at temp=85 --samples 0` |
+| level_shift | shift | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | shifter_dark: 56.11 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner fast --at temp=-40 --samples 0` |
+| level_shift | shift | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | shifter_dark: 65.12 ns (at most 1000), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml shift --corner ss_low_rc --samples 0` |
+| level_shift | shift | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | shifter_dark: 89.54 ns (at most 1000), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml shift --corner ff_high_rc --samples 0` |
+| core | psrr | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | psrr_217: 78.85 dB (at least 70), met<br>pdrv_follows_vdd: 2.292 % (at most 10), met<br>psrr_1meg: 51.72 dB (at least 41), met | `signoff sim signoff/mikora.toml psrr --corner slow --at vdd=3.6 --samples 0` |
+| core | psrr | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | psrr_217: 81.17 dB (at least 70), met<br>pdrv_follows_vdd: 2.95 % (at most 10), met<br>psrr_1meg: 51.38 dB (at least 41), met | `signoff sim signoff/mikora.toml psrr --corner fast --at vdd=3.0 --samples 0` |
+| core | psrr | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | psrr_217: 82.43 dB (at least 70), met<br>pdrv_follows_vdd: 2.582 % (at most 10), met<br>psrr_1meg: 55.37 dB (at least 41), met | `signoff sim signoff/mikora.toml psrr --corner slow --at temp=85 --samples 0` |
+| core | psrr | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | psrr_217: 78.34 dB (at least 70), met<br>pdrv_follows_vdd: 2.427 % (at most 10), met<br>psrr_1meg: 45.21 dB (at least 41), met | `signoff sim signoff/mikora.toml psrr --corner fast --at temp=-40 --samples 0` |
+| core | psrr | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | psrr_217: 94.96 dB (at least 70), met<br>pdrv_follows_vdd: 3.092 % (at most 10), met<br>psrr_1meg: 51.12 dB (at least 41), met | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml psrr --corner ss_low_rc --samples 0` |
+| core | psrr | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | psrr_217: 78.81 dB (at least 70), met<br>pdrv_follows_vdd: 2.348 % (at most 10), met<br>psrr_1meg: 55.36 dB (at least 41), met | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml psrr --corner ff_high_rc --samples 0` |
+| core | loop | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | pm_load: 70.89 deg (at least 50), met<br>pm_cap: 76.85 deg (at least 50), met | `signoff sim signoff/mikora.toml loop --corner slow --at vdd=3.6 --samples 0` |
+| core | loop | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | pm_load: 66.71 deg (at least 50), met<br>pm_cap: 73.56 deg (at least 50), met | `signoff sim signoff/mikora.toml loop --corner fast --at vdd=3.0 --samples 0` |
+| core | loop | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | pm_load: 70.3 deg (at least 50), met<br>pm_cap: 76.87 deg (at least 50), met | `signoff sim signoff/mikora.toml loop --corner slow --at temp=85 --samples 0` |
+| core | loop | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | pm_load: 67.46 deg (at least 50), met<br>pm_cap: 73.62 deg (at least 50), met | `signoff sim signoff/mikora.toml loop --corner fast --at temp=-40 --samples 0` |
+| core | loop | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | pm_load: 67.71 deg (at least 50), met<br>pm_cap: 74.33 deg (at least 50), met | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml loop --corner ss_low_rc --samples 0` |
+| core | loop | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | pm_load: 70.04 deg (at least 50), met<br>pm_cap: 76.3 deg (at least 50), met | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml loop --corner ff_high_rc --samples 0` |
+| core | dcpeak | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 70.78 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 76.8 deg (pm_cap, at least 50), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner slow --at vdd=3.6 --samples 0` |
+| core | dcpeak | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 66.58 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 72.72 deg (pm_cap, at least 50), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner fast --at vdd=3.0 --samples 0` |
+| core | dcpeak | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 70.17 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 75.86 deg (pm_cap, at least 50), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner slow --at temp=85 --samples 0` |
+| core | dcpeak | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 67.34 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 73.58 deg (pm_cap, at least 50), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner fast --at temp=-40 --samples 0` |
+| core | dcpeak | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 67.59 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 73.76 deg (pm_cap, at least 50), no row reads it | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml dcpeak --corner ss_low_rc --samples 0` |
+| core | dcpeak | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 69.92 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 76.1 deg (pm_cap, at least 50), no row reads it | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml dcpeak --corner ff_high_rc --samples 0` |
 
 Every run gave its figures.
 <!-- end crossings -->
 
-Every run met every row that it bears on. The operating-point benches (psrr and loop)
-found their operating point at every crossing, with the bias current inside its
-window and the speaker idle, so none of them ran from the transient fallback. The
+Every run met every row that it bears on. The operating-point benches (psrr, loop and
+dcpeak) found their operating point at every crossing, with the bias current inside
+its window and the speaker idle, so none of them ran from the transient fallback. The
 smallest margins are:
-- psrr_217 at 78.8 dB with ff MOS and wcs resistors and capacitors;
-- pm_load at 66.7 degrees and pm_cap at 73.4 degrees, both at ff, 85 C, 3.0 V;
+- psrr_217 at 78.3 dB at ff, -40 C, 3.6 V, and psrr_1meg at 45.2 dB at the same;
+- pm_load at 66.7 degrees and pm_cap at 73.6 degrees, both at ff, 85 C, 3.0 V;
+- at the 25 mA peaks of dcpeak, 66.6 and 72.7 degrees into the two loads, also at ff,
+  85 C, 3.0 V, against the 50 degrees of the same rows (no row reads dcpeak);
 - cmbuf_pm at 92.3 degrees and shifter_dark at 104 ns, both at ss, 85 C, 3.0 V;
-- pdrv_follows_vdd at 2.7% and bias_startup at 0.22 us, both with ss MOS and bcs
+- pdrv_follows_vdd at 3.1% and bias_startup at 0.31 us, both with ss MOS and bcs
   resistors and capacitors.
-
-dcpeak is not in the table, because the configuration has no such bench yet.
-`make crossings` adds it to the runs once signoff/mikora.toml names it.
 
 ## Supply order
 
@@ -116,22 +123,22 @@ Commands:
 
 | Figure | supply_vdd_first typical | supply_vdd_first slow | supply_vdd_first fast | supply_vdd_first slow, to 4 ms | supply_vddd_first typical | supply_vddd_first slow | supply_vddd_first fast |
 |---|---|---|---|---|---|---|---|
-| Shifter outputs nearer ON than OFF (ns) | 1036 | 1228 | 913 | 1228 | 309 | 538 | 96.1 |
-| Highest VDD with an output nearer ON (V) | 1.18 | 1.25 | 1.16 | 1.25 | 0.701 | 0.829 | 0.563 |
-| Highest OFF-low output (mV) | 1048 | 1105 | 995 | 1105 | 424 | 512 | 375 |
+| Shifter outputs nearer ON than OFF (ns) | 1036 | 1229 | 914 | 1229 | 309 | 535 | 96.9 |
+| Highest VDD with an output nearer ON (V) | 1.18 | 1.25 | 1.16 | 1.25 | 0.701 | 0.828 | 0.565 |
+| Highest OFF-low output (mV) | 1048 | 1104 | 995 | 1104 | 424 | 512 | 375 |
 | Largest drop of an OFF-high output below VDD (mV) | 1134 | 1198 | 1112 | 1198 | 364 | 519 | 211 |
-| Both rails up: OFF-low, OFF-high error (mV) | 2.46e-06 to 3.24e-07 | 8.77e-07 to 4.64e-08 | 1.05e-04 to 5.86e-05 | 3.49e-08 to 1.18e-08 | 9.58e-07 to 3.74e-07 | 9.36e-08 to 6.18e-08 | 1.05e-04 to 5.94e-05 |
-| Peak VDD current (uA) | 18.7 | 17.7 | 24 | 17.7 | 16.8 | 11.8 | 7.08 |
+| Both rails up: OFF-low, OFF-high error (mV) | 2.45e-06 to 3.21e-07 | 8.62e-07 to 4.62e-08 | 1.06e-04 to 5.85e-05 | 3.41e-08 to 1.14e-08 | 9.46e-07 to 3.71e-07 | 9.19e-08 to 6.12e-08 | 1.05e-04 to 5.85e-05 |
+| Peak VDD current (uA) | 18.7 | 17.7 | 24 | 17.7 | 16.8 | 11.8 | 7.12 |
 | Peak VDDD current (uA) | 0.0228 | 0.0644 | 0.0318 | 0.0644 | 0.0201 | 0.0404 | 0.0318 |
-| VDD current over the last 10 us (nA) | 179 | 7044 | 20.9 | 1122 | 585 | 7451 | 21.6 |
+| VDD current over the last 10 us (nA) | 179 | 7044 | 21.9 | 1122 | 585 | 7451 | 22.6 |
 | VDDD current over the last 10 us (nA) | 0.307 | 0.0122 | 20 | 0.0122 | 0.307 | 0.0122 | 20 |
 | Floating class-AB NMOS, current over the last 10 us (nA) | 175 | 6992 | 2.95 | 1112 | 574 | 7397 | 3.52 |
 | Its gate RN over the last 10 us (V) | 0.55 | 0.853 | 0.264 | 0.728 | 0.599 | 0.858 | 0.272 |
-| OUT while VDD ramps, lowest and highest (mV) | -1.65e-05 to 0.685 | -9.72e-06 to 0.65 | 5.55e-15 to 0.68 | -9.72e-06 to 0.65 | -1.02e-06 to 0.244 | -8.17e-06 to 0.261 | 3.64e-04 to 0.2 |
-| Speaker while VDD ramps (mV) | -6.20e-05 to 0.685 | -2.98e-05 to 0.65 | 5.55e-15 to 0.68 | -2.98e-05 to 0.65 | -1.88e-05 to 0.244 | -2.56e-05 to 0.261 | 3.64e-04 to 0.2 |
-| OUT while VDDD ramps (mV) | 2.28e-06 to 1.07e-05 | -1.73e-06 to 1.97e-06 | 5.24e-04 to 5.33e-04 | -1.73e-06 to 1.97e-06 | -1.91e-06 to 1.10e-06 | -3.69e-06 to 2.14e-06 | -7.42e-07 to 6.65e-07 |
-| Speaker while VDDD ramps (mV) | -4.32e-05 to -3.48e-05 | -2.18e-05 to -1.81e-05 | 4.68e-04 to 4.76e-04 | -2.18e-05 to -1.81e-05 | -1.91e-06 to 1.10e-06 | -3.69e-06 to 2.14e-06 | -7.42e-07 to 6.65e-07 |
-| Peak speaker current (mA) | 0.0214 | 0.0203 | 0.0212 | 0.0203 | 0.00763 | 0.00815 | 0.00624 |
+| OUT while VDD ramps, lowest and highest (mV) | -1.65e-05 to 0.685 | -9.72e-06 to 0.65 | 5.54e-15 to 0.68 | -9.72e-06 to 0.65 | -1.02e-06 to 0.244 | -8.16e-06 to 0.261 | 3.39e-04 to 0.2 |
+| Speaker while VDD ramps (mV) | -6.20e-05 to 0.685 | -2.97e-05 to 0.65 | 5.54e-15 to 0.68 | -2.97e-05 to 0.65 | -1.88e-05 to 0.244 | -2.56e-05 to 0.261 | 3.39e-04 to 0.2 |
+| OUT while VDDD ramps (mV) | 2.28e-06 to 1.07e-05 | -1.74e-06 to 1.97e-06 | 5.24e-04 to 5.33e-04 | -1.74e-06 to 1.97e-06 | -1.90e-06 to 1.10e-06 | -3.67e-06 to 2.14e-06 | -7.38e-07 to 6.64e-07 |
+| Speaker while VDDD ramps (mV) | -4.32e-05 to -3.48e-05 | -2.18e-05 to -1.80e-05 | 4.69e-04 to 4.77e-04 | -2.18e-05 to -1.80e-05 | -1.90e-06 to 1.10e-06 | -3.67e-06 to 2.14e-06 | -7.38e-07 to 6.64e-07 |
+| Peak speaker current (mA) | 0.0214 | 0.0203 | 0.0213 | 0.0203 | 0.00764 | 0.00815 | 0.00625 |
 <!-- end supply_order -->
 
 - With VDD first, the shifter outputs are not at their OFF levels over the whole ramp.
@@ -139,7 +146,7 @@ Commands:
   reaches 1.16 to 1.25 V. BIAS_EN, AMP_EN or CLAMPB rises to 1.0 to 1.1 V, and
   BIAS_ENB, AMP_ENB or CLAMP falls up to 1.2 V below VDD, before the leakers pull the
   latches to OFF. With VDDD first the inputs are defined, and the outputs only sit
-  between levels while VDD is below 0.56 to 0.83 V (96 to 538 ns). Above those
+  between levels while VDD is below 0.57 to 0.83 V (97 to 535 ns). Above those
   supplies every output holds its OFF level, within 0.11 uV once both rails are up.
 - Nothing reaches the speaker. OUT and the load move together by at most 0.69 mV,
   because the capacitor is empty, and the peak speaker current is 21 uA.
@@ -176,23 +183,23 @@ Commands:
 
 | Run | Coupling capacitor before EN (V) | INN before EN (V) | Peak speaker current after EN (mA) | Wake-up (us) | Quiescent current (mA) | Final OUT (V) |
 |---|---|---|---|---|---|---|
-| wake typical | not printed | not printed | 1.4 | 103 | 0.838 | 1.4999 |
-| wake slow | not printed | not printed | 1.76 | 127 | 0.602 | 1.5 |
-| wake fast | not printed | not printed | 0.577 | 90.5 | 1.14 | 1.4997 |
-| wake_asleep typical | 1.4999 | 1.516 | 1.36 | 102 | 0.838 | 1.4999 |
-| wake_asleep slow | 1.4999 | 1.517 | 1.76 | 127 | 0.602 | 1.5 |
-| wake_asleep fast | 1.4999 | 1.509 | 0.582 | 90.3 | 1.14 | 1.4997 |
+| wake typical | not printed | not printed | 1.41 | 102 | 0.824 | 1.4999 |
+| wake slow | not printed | not printed | 1.74 | 126 | 0.589 | 1.5 |
+| wake fast | not printed | not printed | 0.565 | 90.1 | 1.13 | 1.4998 |
+| wake_asleep typical | 1.4999 | 1.536 | 1.4 | 102 | 0.824 | 1.4999 |
+| wake_asleep slow | 1.4999 | 1.538 | 1.74 | 126 | 0.589 | 1.5 |
+| wake_asleep fast | 1.4999 | 1.533 | 0.57 | 89.9 | 1.13 | 1.4998 |
 
 | Figure | offdrain typical | offdrain slow | offdrain fast |
 |---|---|---|---|
-| Current from OUT in OFF with IN at 0 V (nA) | 5.59e-05 | 5.88e-05 | 0.0149 |
+| Current from OUT in OFF with IN at 0 V (nA) | 5.60e-05 | 5.89e-05 | 0.0149 |
 <!-- end wake_dac_asleep -->
 
 - The feedback switches hold the capacitor while the DAC sleeps: it reads 1.4999 V
-  before EN at every corner. INN, cut from both resistors, stays at 1.51 to 1.52 V.
-- The wake-up is that of the ordinary bench. The peak speaker current is 1.36, 1.76
-  and 0.58 mA at typical, slow and fast against 1.40, 1.76 and 0.58 mA, and the output
-  settles 102, 127 and 90 us after EN against 103, 127 and 90 us. Both benches miss
+  before EN at every corner. INN, cut from both resistors, stays at 1.53 to 1.54 V.
+- The wake-up is that of the ordinary bench. The peak speaker current is 1.40, 1.74
+  and 0.57 mA at typical, slow and fast against 1.41, 1.74 and 0.57 mA, and the output
+  settles 102, 126 and 90 us after EN against 102, 126 and 90 us. Both benches miss
   the 1 mA target of the peak current at typical and slow (Design failures, section
   Open).
 - The run holds the DAC at 0 V for 40 us only. Over a longer OFF the capacitor loses
@@ -222,30 +229,30 @@ From 0 V:
 
 | Run | OUT in the first us, lowest (V) | Time to that dip (ns) | Speaker, lowest and highest (V) | Peak speaker current (mA) | Time over 0.1 V on the speaker (us) | Current returned into the rail, peak (mA) | Output PMOS current from OUT into VDD, peak (mA) | PDRV, lowest (V) | Capacitor at the end (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| rail typical, ramp 5 us, capacitor 0 V | 1.61e-07 | not printed | -4.88e-07 to 0.0021 | 0.0657 | 0 | 0.0889 | 3.81e-07 | 3.84e-05 | 2.866e-07 |
-| rail typical, ramp 5 us, capacitor 1.5 V | 0.666 | 9.77 | -0.834 to 1.82e-04 | 26.1 | 1.2 | 54.3 | 42.8 | -0.674 | 1.5 |
-| rail typical, ramp 100 us, capacitor 0 V | 1.50e-07 | not printed | -5.94e-06 to 0.00215 | 0.0672 | 0 | 0.0891 | 1.99e-07 | 3.36e-05 | 5.683e-06 |
-| rail typical, ramp 100 us, capacitor 1.5 V | 0.662 | 9.94 | -0.838 to 0.00194 | 26.2 | 23.7 | 54.3 | 42.8 | -0.678 | 1.498 |
-| rail typical, ramp 1 ms, capacitor 0 V | 1.50e-07 | not printed | -5.42e-06 to 0.00221 | 0.0689 | 0 | 0.0891 | 1.33e-07 | 3.34e-05 | 5.769e-05 |
-| rail typical, ramp 1 ms, capacitor 1.5 V | 0.662 | 9.95 | -0.838 to 0.00124 | 26.2 | 232 | 54.3 | 42.8 | -0.678 | 1.486 |
-| rail fast, 3 V, ramp 5 us, capacitor 0 V | 2.17e-07 | not printed | -3.41e-07 to 0.0024 | 0.0751 | 0 | 0.113 | 2.95e-05 | 6.30e-05 | 3.955e-07 |
-| rail fast, 3 V, ramp 5 us, capacitor 1.5 V | 0.65 | 9.57 | -0.85 to 1.84e-04 | 26.6 | 1.44 | 54.6 | 41.7 | -0.669 | 1.5 |
-| rail fast, 3 V, ramp 100 us, capacitor 0 V | 2.07e-07 | not printed | -7.78e-06 to 0.00245 | 0.0767 | 0 | 0.114 | 1.48e-05 | 5.83e-05 | 7.747e-06 |
-| rail fast, 3 V, ramp 100 us, capacitor 1.5 V | 0.647 | 9.7 | -0.853 to 0.0019 | 26.7 | 28.3 | 54.6 | 41.7 | -0.671 | 1.498 |
-| rail fast, 3 V, ramp 1 ms, capacitor 0 V | 2.07e-07 | not printed | -4.30e-06 to 0.00244 | 0.0764 | 0 | 0.114 | 9.19e-06 | 5.03e-05 | 7.750e-05 |
-| rail fast, 3 V, ramp 1 ms, capacitor 1.5 V | 0.647 | 9.71 | -0.853 to 8.27e-04 | 26.7 | 278 | 54.6 | 41.7 | -0.672 | 1.485 |
+| rail typical, ramp 5 us, capacitor 0 V | 1.62e-07 | not printed | -4.91e-07 to 0.00209 | 0.0652 | 0 | 0.0884 | 3.81e-07 | 3.99e-05 | 2.869e-07 |
+| rail typical, ramp 5 us, capacitor 1.5 V | 0.666 | 9.72 | -0.834 to 1.82e-04 | 26.1 | 1.2 | 53.9 | 42.8 | -0.674 | 1.5 |
+| rail typical, ramp 100 us, capacitor 0 V | 1.50e-07 | not printed | -5.95e-06 to 0.00215 | 0.0673 | 0 | 0.0886 | 1.99e-07 | 3.51e-05 | 5.684e-06 |
+| rail typical, ramp 100 us, capacitor 1.5 V | 0.662 | 9.9 | -0.838 to 0.00194 | 26.2 | 23.7 | 53.9 | 42.8 | -0.678 | 1.498 |
+| rail typical, ramp 1 ms, capacitor 0 V | 1.50e-07 | not printed | -5.42e-06 to 0.00221 | 0.0689 | 0 | 0.0886 | 1.33e-07 | 3.49e-05 | 5.769e-05 |
+| rail typical, ramp 1 ms, capacitor 1.5 V | 0.662 | 9.91 | -0.838 to 0.00124 | 26.2 | 232 | 53.9 | 42.8 | -0.678 | 1.486 |
+| rail fast, 3 V, ramp 5 us, capacitor 0 V | 2.17e-07 | not printed | -3.41e-07 to 0.0024 | 0.0751 | 0 | 0.113 | 2.96e-05 | 6.47e-05 | 3.954e-07 |
+| rail fast, 3 V, ramp 5 us, capacitor 1.5 V | 0.65 | 9.59 | -0.85 to 1.84e-04 | 26.6 | 1.43 | 54.2 | 41.7 | -0.669 | 1.5 |
+| rail fast, 3 V, ramp 100 us, capacitor 0 V | 2.07e-07 | not printed | -7.78e-06 to 0.00245 | 0.0767 | 0 | 0.113 | 1.48e-05 | 5.97e-05 | 7.747e-06 |
+| rail fast, 3 V, ramp 100 us, capacitor 1.5 V | 0.647 | 9.71 | -0.853 to 0.0019 | 26.7 | 28.4 | 54.2 | 41.7 | -0.672 | 1.498 |
+| rail fast, 3 V, ramp 1 ms, capacitor 0 V | 2.07e-07 | not printed | -4.30e-06 to 0.00244 | 0.0764 | 0 | 0.113 | 9.18e-06 | 5.22e-05 | 7.750e-05 |
+| rail fast, 3 V, ramp 1 ms, capacitor 1.5 V | 0.647 | 9.72 | -0.853 to 8.27e-04 | 26.7 | 278 | 54.2 | 41.7 | -0.672 | 1.485 |
 
 
 Falling and returning:
 
 | Run | Speaker from 10 us to the fall (V) | Capacitor before the fall (V) | OUT while VDD is low, lowest (V) | Speaker while VDD falls and is off, lowest (V) | Peak speaker current, fall and off (mA) | Peak speaker current, rise (mA) | Time over 0.1 V on the speaker (us) | Capacitor when VDD returns (V) | Capacitor at the end (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| rail_cycle typical, ramp 5 us | -3.55e-07 to -3.14e-07 | 1.5 | 0.964 | -0.529 | 16.5 | 16.5 | 102 | 1.493 | 1.492 |
-| rail_cycle typical, ramp 100 us | -3.55e-07 to -3.14e-07 | 1.5 | 0.958 | -0.533 | 16.7 | 16.7 | 147 | 1.491 | 1.49 |
-| rail_cycle typical, ramp 1 ms | -3.55e-07 to -3.14e-07 | 1.5 | 0.948 | -0.534 | 16.7 | 16.7 | 566 | 1.481 | 1.47 |
-| rail_cycle fast, 3 V, ramp 5 us | -2.85e-07 to -2.34e-07 | 1.5 | 0.898 | -0.594 | 18.6 | 18.6 | 103 | 1.492 | 1.492 |
-| rail_cycle fast, 3 V, ramp 100 us | -2.85e-07 to -2.34e-07 | 1.5 | 0.896 | -0.594 | 18.6 | 18.6 | 156 | 1.49 | 1.489 |
-| rail_cycle fast, 3 V, ramp 1 ms | -2.85e-07 to -2.34e-07 | 1.5 | 0.89 | -0.587 | 18.4 | 18.3 | 655 | 1.478 | 1.464 |
+| rail_cycle typical, ramp 5 us | -3.57e-07 to -3.15e-07 | 1.5 | 0.964 | -0.529 | 16.5 | 16.5 | 102 | 1.493 | 1.492 |
+| rail_cycle typical, ramp 100 us | -3.57e-07 to -3.15e-07 | 1.5 | 0.958 | -0.533 | 16.7 | 16.7 | 147 | 1.491 | 1.49 |
+| rail_cycle typical, ramp 1 ms | -3.57e-07 to -3.15e-07 | 1.5 | 0.948 | -0.534 | 16.7 | 16.7 | 565 | 1.481 | 1.47 |
+| rail_cycle fast, 3 V, ramp 5 us | -2.87e-07 to -2.35e-07 | 1.5 | 0.898 | -0.594 | 18.6 | 18.6 | 103 | 1.492 | 1.492 |
+| rail_cycle fast, 3 V, ramp 100 us | -2.87e-07 to -2.35e-07 | 1.5 | 0.896 | -0.594 | 18.6 | 18.6 | 156 | 1.49 | 1.489 |
+| rail_cycle fast, 3 V, ramp 1 ms | -2.87e-07 to -2.35e-07 | 1.5 | 0.89 | -0.587 | 18.4 | 18.3 | 655 | 1.478 | 1.464 |
 <!-- end rail -->
 
 - With the capacitor empty, as at a first power-up after a long time without supply,
@@ -279,20 +286,20 @@ Commands:
 
 | Figure | pd_long typical | pd_long slow | pd_long fast |
 |---|---|---|---|
-| RUN current before EN falls (mA) | 0.831 | 0.576 | 1.14 |
-| 10 to 20 us after EN falls (nA) | 3472 | 38725 | 28 |
-| 20 to 30 us after EN falls (nA) | 1877 | 32737 | 16.8 |
-| 40 to 50 us after EN falls (nA) | 769 | 26508 | 13 |
-| 90 to 140 us after EN falls (nA) | 112 | 18004 | 11.7 |
-| 140 to 190 us after EN falls (nA) | 45.2 | 15139 | 11.7 |
-| 210 to 240 us after EN falls (nA) | 20.8 | 12912 | 11.7 |
-| Floating class-AB NMOS, 210 to 240 us (nA) | 19.9 | 12236 | 3 |
-| Its gate RN, 210 to 240 us (V) | 0.472 | 0.912 | 0.264 |
+| RUN current before EN falls (mA) | 0.818 | 0.564 | 1.13 |
+| 10 to 20 us after EN falls (nA) | 3474 | 38799 | 29.8 |
+| 20 to 30 us after EN falls (nA) | 1877 | 32796 | 18.1 |
+| 40 to 50 us after EN falls (nA) | 770 | 26544 | 14.1 |
+| 90 to 140 us after EN falls (nA) | 113 | 18019 | 12.6 |
+| 140 to 190 us after EN falls (nA) | 45.7 | 15150 | 12.5 |
+| 210 to 240 us after EN falls (nA) | 21 | 12921 | 12.5 |
+| Floating class-AB NMOS, 210 to 240 us (nA) | 20.1 | 12240 | 3 |
+| Its gate RN, 210 to 240 us (V) | 0.473 | 0.912 | 0.264 |
 <!-- end pd_long -->
 
-- At typical the supply current falls from 3.5 uA 10 us after the edge to 112 nA in the
+- At typical the supply current falls from 3.5 uA 10 us after the edge to 113 nA in the
   pd bench's window and 21 nA from 210 to 240 us.
-- At fast it is 13 nA from 40 to 50 us and 11.7 nA from 90 us on, against the 2 uA of
+- At fast it is 14 nA from 40 to 50 us and 12.5 nA from 90 us on, against the 2 uA of
   the power-down row.
 - At slow it is still 12.9 uA from 210 to 240 us. 12.2 uA of it flows through the
   floating class-AB NMOS, whose gate RN is left at 0.91 V by the RUN state, the path
