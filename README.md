@@ -25,9 +25,10 @@ bias ─► IB_IN, IB_DRV, IB_AB, IB_CM (10 uA sinks)
 
 Every figure below comes from the schematic, from the run of `signoff run
 signoff/mikora.toml` on a commit before the core was drawn, in the bench named. The
-benches now simulate the extracted core; its figures so far are under Layout. Corners: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with high
-resistance and capacitance; fast is ff, 3.6 V, 85 C with low resistance and
-capacitance. The thd row runs every corner at 3.0 V.
+benches now simulate the extracted core; its figures so far are under Layout.
+Corners: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with high resistance
+and capacitance; fast is ff, 3.6 V, 85 C with low resistance and capacitance. The thd
+row runs every corner at 3.0 V.
 
 | Row | Limit | Typical | Worst corner | Bench |
 |---|---|---|---|---|
