@@ -14,8 +14,12 @@ then shows one unity crossing with 67 to 77 degrees of margin in the loop bench.
 The first driver stack used strong-inversion mirrors and cascodes. PDRV idles only
 about 0.7 V below VDD and NDRV about 0.7 V above VSS, so the PMOS cascode had 0.17 V
 and the NMOS cascode 0.19 V across them, and the P/N node lost its gain. The mirror,
-cascodes and sink now run in weak inversion with their gates biased at Vth + 0.3 V,
-which leaves 0.3 to 0.4 V across each device at typical.
+cascodes and sink now run in weak inversion with their gates biased at Vth + 0.3 V.
+At idle on 3.0 V the dcpeak bench gives Vds minus Vdsat of 0.25, 0.44 and 0.06 V for
+the PMOS cascode and 0.29, 0.45 and 0.12 V for the NMOS cascode at typical, slow and
+fast. At the 25 mA peaks the cascode of the side that is turning off reaches triode
+(by 0.15 V for the PMOS cascode at fast), which THD at 10 mW does not show (Output
+peaks and low levels).
 
 ## Supply rejection flat at 67 dB
 PSRR at the load sat at 67 dB from 217 Hz to 20 kHz with the first input stage. The
@@ -134,6 +138,59 @@ The wake bench now reads 1.7 mA at typical and at slow and 0.6 mA at fast.
 Parking RN and VBP in OFF as well moved the pulse to the moment the ramped replica
 current turns the floating pair on and made it worse, so that was not kept.
 
+## Supply ripple at 1 MHz through the inner Miller capacitor
+With the first nested Miller network, PSRR at the load was 25.6 dB at 1 MHz at typical,
+and the planted slip (VBP, and so PDRV, referenced to VSS) read 26.5 dB, so the
+VDD-referenced PDRV did not show at the load. The supply-path bench put 1 MHz on the
+driver's supply alone at -27 dB. Half of the inner Miller capacitance went from OUT
+into the source of the PMOS cascode, a node that follows VDD, so it carried
+jwC times the ripple into the stack, where the inner loop turns current into output
+voltage. Both Miller capacitors now return to nodes referenced to VSS (X and the NMOS
+cascode's source, 2 pF), which took 1 MHz to 38.9 dB at typical with no change in the
+phase margins. The driver's mirror then copied its input node's small error with the
+supply four times into the stack, and the cascode under xmx (gate near 1.3 V from its
+own diode) removed it. The beta multiplier's current moved 10% per volt of its supply,
+through the drain of its wide NMOS, which followed VDD; a cascode there took the bias
+path at 20 kHz from -70 dB to -86 dB. The figures after these changes are in the
+README and in the design review table.
+
+## Operating point lost after every small change
+Newton, gmin stepping and source stepping failed again after the driver's sink got
+its filter, at slow, at typical and -40 C, and for the loop bench at ff, -40 C and
+3.6 V. Three causes were found:
+- the bond inductance of the supply feed, a zero-volt branch beside 3 ohm in the DC
+  matrix: a 1 mohm resistor in its place let the same deck converge;
+- XR, the gate of the X precharge copy, floated in RUN behind two open switches;
+- the nodesets covered eight nodes, and pivoting settings (pivrel, KLU) or dropping
+  the nodesets each fixed one failing case and broke another.
+The operating-point benches now feed VDD through 0.2 ohm alone, the precharge copy
+keeps its 10 uA in RUN, and every operating-point bench first runs its own circuit
+from rest for 50 us with the coupling capacitor preset. benches/run_decks.py writes
+every node's settled voltage as a nodeset and Newton starts there. The guard that voids
+a run from ngspice's transient fallback is unchanged.
+
+## Input tail near triode at 3.0 V and 85 C
+xmtail (27/2 um, 30 uA) had 39 mV between Vds and Vdsat at ss, 85 C, 3.0 V and 62 mV
+at ff, 85 C, 3.0 V. The tail and its reference family are four times wider at the
+same length, which gives 152 mV and 191 mV there. A tail of 216/4 um gave the same
+headroom but cost 3 to 4 dB of PSRR at 1 MHz through its drain capacitance.
+
+## The technique at 1 MHz against the slip at slow
+The design must reach at least 6 dB more PSRR at 1 MHz than the same design with the
+slip at every corner. It does at typical and fast, and does not at slow. The slip
+sizes its VSS diode stack for the design's idle current at typical. At slow, 3.0 V
+and -40 C that stack leaves the floating PMOS without gate drive, so the slip's PDRV
+is held by nothing but the output PMOS's own gate capacitance, which makes it follow
+VDD at 1 MHz as well as the design's does. Three attempts, PSRR at 1 MHz at slow on
+the schematic (design, slip):
+1. Inner Miller capacitor on the NMOS cascode alone and the driver's sink filtered:
+   42.5 and 43.5 dB.
+2. Attempt 1 with the cascode under xmx: 51.2 and 50.9 dB.
+3. Attempt 2 with the bias core's cascode and the wider input tail: 57.9 and 56.4 dB.
+Each attempt raised both figures together, as the analysis predicts. The row psrr_1meg
+(41 dB) separates the two at typical and fast, and the separation at slow stays
+listed in signoff/pending.
+
 ## Open
 - The peak speaker current during wake-up is still above the 1 mA target at typical
   and slow.
@@ -143,8 +200,13 @@ current turns the floating pair on and made it worse, so that was not kept.
   7.0 uA 100 us after a power-up with EN low, 1.1 uA after 4 ms (Runs outside CI,
   sections Supply order and Power-down over 240 us). At fast it is 3 nA, so the
   power-down row does not see it. Parking RN and VBP in OFF made the wake-up click
-  worse (section Click at wake-up), so a fix must leave the wake-up as it is. None is
-  tried yet.
+  worse (section Click at wake-up), so a fix must leave the wake-up as it is. Parking
+  RN alone at VSS in OFF cut the current at slow to 0.86 uA but raised the wake-up's
+  peak speaker current to 2.35 mA at typical and 3.59 mA at slow (schematic, pd_long
+  and wake benches), so it was not kept. The wake bench starts from rest, with RN
+  floating while the rail ramps. A wake-up after an OFF long enough for RN to leak
+  down to VSS starts as the parked one did, and may see the larger peak; it has not
+  been run.
 - With VDDD absent, the level shifters sit nearer their ON levels for 0.9 to 1.2 us of
   a 5 us VDD ramp, until VDD reaches 1.16 to 1.25 V and the leakers turn them OFF
   (Runs outside CI, section Supply order). Nothing reaches the speaker.
