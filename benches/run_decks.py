@@ -105,13 +105,25 @@ def settled_nodesets(lines, name, folder, settle_us, presets):
                f"tran 10n {settle_us}u {0.99 * settle_us}u uic", "wrdata settle.txt all", ".endc"]
     if not simulate([*split(lines)[0], *control], f"{name}_settle", folder):
         return None
-    rows = [row.split() for row in (folder / "settle.txt").read_text().splitlines() if row.strip()]
-    if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
-        print(f"error: {name}_settle wrote no final row", file=sys.stderr)
+    nodesets = nodesets_from(folder / "settle.txt")
+    if nodesets is None:
+        print(f"error: {name}_settle wrote no readable final row", file=sys.stderr)
+    return nodesets
+
+
+def nodesets_from(table):
+    """Nodesets from the last row of a wrdata table: node voltages only, not time, currents or device values."""
+    if not table.is_file():
         return None
-    nodes = [(vector, value) for vector, value in zip(rows[0][1:], rows[-1][1:])
-             if vector != "time" and not re.search(r"[#@\[(]", vector)]
-    return [f".nodeset v({vector})={float(value):.6g}" for vector, value in nodes]
+    rows = [row.split() for row in table.read_text().splitlines() if row.strip()]
+    if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
+        return None
+    try:
+        values = [float(value) for value in rows[-1]]
+    except ValueError:
+        return None
+    return [f".nodeset v({vector})={value:.6g}" for vector, value in zip(rows[0], values)
+            if vector != "time" and not re.search(r"[#@\[(]", vector)]
 
 
 def run(deck, folder, header, netlist, settle_us=None, presets="", params=(), tag=""):
