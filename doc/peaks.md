@@ -7,17 +7,18 @@ the transconductance of the driving device rises about tenfold. At the other end
 the range, THD at low levels shows the crossover region, where the quiescent current
 carries the whole signal.
 
-Every figure here is from the schematic (no layout is drawn yet) at 3.0 V, run on the
-commit that adds this note. Corners are the specification's typical, slow and fast,
-each with its supply set to 3.0 V.
+The DC peaks come from the schematic, since the bench reads device operating points
+by name and the extraction of the core does not keep them. The THD runs simulate the
+extracted core. Corners are the specification's typical, slow and fast, each with its
+supply set to 3.0 V.
 
 ## DC peaks
 
 `make dcpeak` runs `signoff sim signoff/mikora.toml dcpeak --corner typical,slow,fast
---at vdd=3.0 -j 2` (benches/dcpeak.sp, about 1 minute a corner). No row reads the
-bench, so `signoff run` leaves it out. OUT is loaded by 32 ohm to 1.5 V with no
-coupling capacitor, and by the 200 pF of cable. The DAC drives IN through 50 ohm at
-three levels:
+--at vdd=3.0 -j 2` (benches/dcpeak_idle.sp, dcpeak_source.sp and dcpeak_sink.sp around
+benches/dcpeak.inc). No row reads the bench, so `signoff run` leaves it out. OUT is
+loaded by 32 ohm to 1.5 V with no coupling capacitor, and by the 200 pF of cable. The
+DAC drives IN through 50 ohm at three levels, one settled run each:
 
 | Case | IN | OUT | Load current |
 |---|---|---|---|
@@ -30,79 +31,81 @@ the device is in triode.
 
 | Device | Case | Typical | Slow | Fast |
 |---|---|---|---|---|
-| output PMOS (xmp) | idle | 1.353 | 1.382 | 1.325 |
+| output PMOS (xmp) | idle | 1.354 | 1.383 | 1.325 |
 | | source | 0.010 | 0.057 | -0.030 |
-| output NMOS (xmn) | idle | 1.351 | 1.381 | 1.321 |
+| output NMOS (xmn) | idle | 1.352 | 1.382 | 1.321 |
 | | sink | 0.106 | 0.192 | 0.029 |
-| PDRV cascode (xmcp) | idle | 0.250 | 0.442 | 0.055 |
-| | source | 1.216 | 1.359 | 1.054 |
-| | sink | 0.074 | 0.308 | -0.150 |
-| NDRV cascode (xmcn) | idle | 0.285 | 0.443 | 0.117 |
-| | source | 0.173 | 0.348 | -0.016 |
-| | sink | 1.088 | 1.180 | 0.983 |
-| input tail (xmtail) | idle | 0.109 | 0.140 | 0.057 |
-| | source | 0.105 | 0.135 | 0.053 |
-| | sink | 0.110 | 0.140 | 0.057 |
+| PDRV cascode (xmcp) | idle | 0.253 | 0.445 | 0.056 |
+| | source | 1.220 | 1.364 | 1.057 |
+| | sink | 0.078 | 0.313 | -0.148 |
+| NDRV cascode (xmcn) | idle | 0.287 | 0.446 | 0.118 |
+| | source | 0.176 | 0.352 | -0.014 |
+| | sink | 1.092 | 1.185 | 0.985 |
+| input tail (xmtail) | idle | 0.223 | 0.234 | 0.191 |
+| | source | 0.218 | 0.229 | 0.186 |
+| | sink | 0.223 | 0.234 | 0.191 |
 
 | Figure | Case | Typical | Slow | Fast |
 |---|---|---|---|---|
-| PDRV | idle | 2.278 V | 2.181 V | 2.370 V |
+| PDRV | idle | 2.280 V | 2.183 V | 2.371 V |
 | | source | 1.304 V | 1.256 V | 1.361 V |
-| | sink | 2.456 V | 2.316 V | 2.596 V |
-| NDRV | idle | 0.716 V | 0.790 V | 0.645 V |
-| | source | 0.602 V | 0.694 V | 0.508 V |
+| | sink | 2.455 V | 2.315 V | 2.596 V |
+| NDRV | idle | 0.714 V | 0.788 V | 0.644 V |
+| | source | 0.602 V | 0.693 V | 0.508 V |
 | | sink | 1.532 V | 1.539 V | 1.525 V |
-| output pair current | idle | 479 uA | 353 uA | 638 uA |
-| NMOS current, share of idle | source | 17.0% | 15.3% | 17.1% |
-| PMOS current, share of idle | sink | 4.95% | 6.14% | 3.89% |
+| output PMOS current | idle | 468 uA | 341 uA | 632 uA |
+| output NMOS current | idle | 471 uA | 342 uA | 638 uA |
+| NMOS current, share of idle | source | 17.2% | 15.6% | 17.2% |
+| PMOS current, share of idle | sink | 5.1% | 6.4% | 3.9% |
 
-The loop gains come from the loop bench's Tian probe: at RF_TOP with every other loop
-closed, and of the inner Miller loop with RF_TOP and the outer Miller return held. The
-32 ohm load is the DC-coupled one above with its 200 pF. For 200 pF alone the 32 ohm
-opens and an ideal current source draws the same DC current, so the operating point
-stays the same (OUT moved by under 4 uV).
+The shares are the printed currents at the peak over those at idle. The loop gains
+come from the loop bench's Tian probe: at RF_TOP with every other loop closed, and of
+the inner Miller loop with RF_TOP and the outer Miller return held. The 32 ohm load is
+the DC-coupled one above with its 200 pF. For 200 pF alone the 32 ohm opens and an
+ideal current source draws the same DC current, so the operating point stays the same
+(OUT moved by under 5 uV).
 
 | Loop | Load | Case | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| Rf | 32 ohm, 200 pF | idle | 68.9 | 70.6 | 66.6 |
-| | | source | 73.0 | 74.9 | 70.5 |
-| | | sink | 74.8 | 76.4 | 72.5 |
-| | 200 pF | idle | 75.4 | 76.9 | 73.4 |
-| | | source | 74.8 | 76.4 | 72.6 |
-| | | sink | 75.3 | 76.8 | 73.2 |
-| inner | 32 ohm, 200 pF | idle | below 0 dB | below 0 dB | below 0 dB |
-| | | source | below 0 dB (peak -0.9 dB) | 131.8 | below 0 dB (peak -2.7 dB) |
-| | | sink | 64.5 | 52.8 | 79.7 |
-| | 200 pF | idle | 96.7 | 94.5 | 98.5 |
-| | | source | 70.4 | 52.7 | 87.8 |
-| | | sink | 40.4 | 31.0 | 52.0 |
+| Rf | 32 ohm, 200 pF | idle | 68.8 | 70.3 | 66.6 |
+| | | source | 73.0 | 74.8 | 70.6 |
+| | | sink | 74.7 | 76.3 | 72.6 |
+| | 200 pF | idle | 75.4 | 76.8 | 73.6 |
+| | | source | 74.8 | 76.3 | 72.7 |
+| | | sink | 75.3 | 76.8 | 73.3 |
+| inner | 32 ohm, 200 pF | idle | below 0 dB (peak -9.2 dB) | below 0 dB (peak -8.8 dB) | below 0 dB (peak -9.7 dB) |
+| | | source | below 0 dB (peak -1.0 dB) | 131.5 | below 0 dB (peak -2.7 dB) |
+| | | sink | 64.4 | 52.7 | 79.6 |
+| | 200 pF | idle | 96.7 | 94.4 | 98.7 |
+| | | source | 69.9 | 51.9 | 87.6 |
+| | | sink | 40.2 | 30.7 | 51.9 |
 
 Phase margins are in degrees, the worst over every unity crossing. The Rf loop keeps
 one crossing in every case, and its gain margin is 15.2 dB or more.
 
 What the peaks show:
-- The loop margin at Rf rises at the peaks, 70.5 degrees or more at every corner into
+- The loop margin at Rf rises at the peaks, 70.6 degrees or more at every corner into
   both loads, against the specification's 50 degrees.
 - The inner Miller loop loses margin where the NMOS sinks 25 mA into 200 pF alone,
   to 40 degrees at typical and 31 at slow. The damping of 0.5 that Mikora
   architecture (Loop) asks of the inner pole pair, about 50 degrees, is not held there.
-- The device that is not driving keeps 15 to 17% of its idle current at the source
-  peak and only 3.9 to 6.1% at the sink peak, against the quarter that Mikora
-  architecture (Blocks and budgets) gives the output stage.
+- The device that is not driving keeps 16 to 17% of its idle current at the source
+  peak and 3.9 to 6.4% at the sink peak, against the quarter that Mikora
+  architecture (Blocks and budgets) gives the output stage. THD at 1 mW and 0.1 mW
+  (below) shows what that costs.
 - At fast on 3.0 V the output PMOS is 30 mV into triode at the source peak, the NDRV
-  cascode 16 mV at the source peak, and the PDRV cascode 150 mV at the sink peak.
-  At idle the PDRV cascode keeps only 55 mV and the input tail 57 mV at fast.
+  cascode 14 mV at the source peak, and the PDRV cascode 148 mV at the sink peak. At
+  idle the PDRV cascode keeps 56 mV at fast. The device that reaches triode belongs to
+  the side that is turning off, or drives the load with the loop's whole gain behind
+  it, and THD at 10 mW on 3.0 V stays below -75 dB at fast and at ss and 85 C.
+- The input tail keeps 186 mV or more at every case and corner.
 - PDRV stays at or above 1.256 V at the source peak and NDRV at or below 1.539 V at
   the sink peak, inside the driver stack's budget of 1.0 V from each rail.
 
-Newton converges at these points for some starts and not for others, and where it
-fails ngspice falls back to 10 us of transient, which leaves the class-AB ramp
-capacitor and the driver's sink filter still charging. The bench therefore tries up
-to five starts (nodesets moved by 0, -60, +30, -30 and +60 mV) and accepts a point
-only when both of those capacitors take under 1 nA, the bias is within 5 to 15 uA,
-OUT is within 20 mV of VREF less the input's swing and, at idle, each output device
-carries over 100 uA. At slow the first start failed at idle into both loads, and the
-second was accepted. A run with no accepted start stops with an error.
+Each case starts from a run of its own circuit from rest (benches/run_decks.py), and
+a point that still shows the class-AB ramp capacitor or the driver's sink filter
+charging (over 1 nA), a bias outside 5 to 15 uA, or OUT more than 20 mV from VREF
+less the input's swing stops the run with an error.
 
 ## THD at low levels
 
