@@ -167,6 +167,8 @@ UNREAD = {
          ["pm_idle_load_deg", "pm_source_load_deg", "pm_sink_load_deg"], "deg", "pm_load, at least 50"),
         ("Rf loop into 200 pF, worst of idle, source and sink",
          ["pm_idle_cap_deg", "pm_source_cap_deg", "pm_sink_cap_deg"], "deg", "pm_cap, at least 50"),
+        ("Input tail, Vds minus Vdsat, worst of idle, source and sink",
+         ["xmtail_idle_margin_v", "xmtail_source_margin_v", "xmtail_sink_margin_v"], "V", "the input stage's aim of 0.1 V"),
     ],
 }
 

@@ -92,11 +92,13 @@ def test_figures_beyond_the_summary_come_from_the_run_logs(tmp_path):
 @pytest.mark.parametrize("first, second", [(73.0, 61.5), (61.5, 73.0)])
 def test_an_unread_bench_gives_its_worst_figure_against_the_row(tmp_path, first, second):
     body = (f"dcpeak fast vdd=3.0: pm_idle_load_deg=70, pm_source_load_deg={first}, pm_sink_load_deg={second}, "
-            f"pm_idle_cap_deg=75, pm_source_cap_deg=74, pm_sink_cap_deg=76")
+            f"pm_idle_cap_deg=75, pm_source_cap_deg=74, pm_sink_cap_deg=76, "
+            f"xmtail_idle_margin_v=0.2, xmtail_source_margin_v={first / 500}, xmtail_sink_margin_v={second / 500}")
     log = record_tables.read_log(write_log(tmp_path, "dcpeak.ff_hot_3v0", body, status=0))
     lines = record_tables.crossings_table([log])
     assert "worst of idle, source and sink: 61.5 deg (pm_load, at least 50)" in lines[2]
     assert ": 74 deg (pm_cap, at least 50)" in lines[2]
+    assert "worst of idle, source and sink: 0.123 V (the input stage's aim of 0.1 V)" in lines[2]
     assert lines[-1] == "Every run gave its figures."
 
 
