@@ -107,15 +107,29 @@ STRAPPED = {"OUT", "VDD_OUT", "VSS"}
 SUPPLIES = {"VDD_IN", "VDD_DRV", "VDD_OUT", "VSS"}
 
 # GUARDED NETS
-# X is the high-impedance node under the outer Miller capacitor. A few fF from it to VDD, or to a
-# node that follows VDD (the input mirror's gate, PDRV), cost PSRR at 20 kHz, so it runs between
-# VSS tracks. RG must follow VDD_OUT through the 2.4 pF of xcr; 44 fF from it to VSS took PDRV's
-# tracking of VDD from 2.4% to 4.1%, so it runs between VDD_OUT tracks. A guarded net's tracks come
-# last in each channel. The spine ends in these columns, X outermost.
-GUARDS = {"X": "VSS", "out.RG": "VDD_OUT"}
-SPINE_END = ["out.RG", "VDD_OUT", "VSS", "X"]
+# X and drv.VBNF are high-impedance nodes referenced to VSS, and a few fF from either to a net that
+# follows VDD (the input mirror's gate, the driver's cascode bias, VDD_OUT) cost PSRR at 20 and
+# 100 kHz. CSN and NDRV are referenced to VSS too. PDRV and RG must follow VDD_OUT, in.A (the input
+# mirror's gate) VDD_IN, and drv.D and drv.CSP (the driver's mirror) VDD_DRV. A capacitor from any of
+# these to a quiet net puts the ripple into the stack; the driver's mirror did so at 1 MHz. Each
+# guarded net runs between tracks of its own supply, and its spine column between columns of that
+# supply. Guarded tracks come last in each channel, grouped by supply, so neighbours share a shield.
+GUARDS = {
+    "X": "VSS", "drv.VBNF": "VSS", "CSN": "VSS", "NDRV": "VSS",
+    "PDRV": "VDD_OUT", "out.RG": "VDD_OUT",
+    "in.A": "VDD_IN",
+    "drv.D": "VDD_DRV", "drv.CSP": "VDD_DRV",
+}
+# Spine columns after the others, from the rows outwards. A supply named again is a shield column.
+# EN follows VDD in RUN, so it stands with the supplies, away from the input stage's columns.
+SPINE_END = ["EN", "VDD_DRV", "VDD_IN", "in.A", "VDD_IN",
+             "VDD_OUT", "out.RG", "VDD_OUT", "PDRV", "VDD_OUT",
+             "VSS", "NDRV", "VSS", "CSN", "VSS", "X"]
 # xcr's bottom plate is RG, and 16 fF of it face the substrate: Metal4 on VDD_OUT lies under it.
 SHIELDED = {"xout.xcr"}
+# xcf's top plate is drv.VBNF: TopMetal1 on its bottom plate (VSS) runs along its top edge, between
+# it and xcr.
+SCREENED = {"xdrv.xcf"}
 OUTPUT_PAIR = {"xout.xmp", "xout.xmn"}
 FINGER_STUB = 0.63  # 1.25 mA of two output fingers
 
@@ -177,6 +191,9 @@ ROWS = [
     ]),
 ]
 CAPS = ["xcm1", "xcm2", "xdrv.xcf", "xout.xcr"]
+# xcr's plates follow VDD_OUT and xcf's top plate is drv.VBNF, so xcr stands further off.
+CAP_SPACE = {"xout.xcr": 6.0}
+CAP_LIFT = 5.0  # at most, to clear a wider row below
 
 # LAYERS
 LAYERS = {
@@ -205,7 +222,7 @@ class Core:
         self.cells = {}
         self.pins = []  # (channel, net, x, y of the lowest via, layer of the stub, width, strapped)
         self.tracks = {}  # (channel, net): (y, width)
-        self.shields = []  # (channel, guarded net, y) of the tracks beside a guarded net
+        self.shields = []  # [channel, supply, y, guarded nets beside it] of each shield track
         self.dy = 0.0  # rows are drawn from y = 0 and placed by this offset
 
     def box(self, layer, x0, y0, x1, y1):
@@ -360,13 +377,20 @@ def build(assigned=None):
 
 def stack_caps(rows):
     """Capacitors one above another from the bottom, each just right of the rows beside it and
-    joined to the nearest channel: {device: (channel, x, y)}."""
+    joined to the nearest channel: {device: (channel, x, y)}. A capacitor that would only just
+    reach down beside a wider row is lifted clear of it."""
+
+    def right_of(y, length):
+        return max((right for bottom, top, right in rows if bottom < y + length + 0.6 and top > y - 3.2), default=0.0)
+
     placed, y = {}, 1.0
     for device in CAPS:
         length = CAPACITORS[device][3]
-        beside = [right for bottom, top, right in rows if bottom < y + length + 0.6 and top > y - 3.2]
+        y += CAP_SPACE.get(device, 0.0)
+        lifts = [top + 3.2 for _bottom, top, _right in rows if y < top + 3.2 <= y + CAP_LIFT]
+        y = min([y] + lifts, key=lambda start: (right_of(start, length), start))
         channel = min(range(len(rows)), key=lambda index: abs(rows[index][1] - 1.0 - (y - 2.0)))
-        placed[device] = (channel, max(beside, default=0.0) + 5.0, y)
+        placed[device] = (channel, right_of(y, length) + 5.0, y)
         y += length + 0.6 + 1.4 + 3.2
     return placed
 
@@ -397,6 +421,14 @@ def draw_caps(core, placed):
             while left < tab + 0.1:
                 core.box("Metal4", left, bottom - 2.6, min(left + 9.0, tab + 0.1), bottom + length)
                 left += 10.2
+        if device in SCREENED:
+            # The bottom plate's Metal5 reaches up under a strip of TopMetal1, 1.7 um (TM1.b) above the
+            # top plate's cover.
+            top = bottom + length + 0.6
+            core.box("Metal5", x - 0.6, top, x + width + 0.6, top + 4.0)
+            core.box("TopMetal1", x - 0.6, top + 1.7, x + width + 0.6, top + 3.7)
+            for n in range(int((width - 1.0) / 2.0) + 1):
+                core.square("TopVia1", x + 0.5 + n * 2.0, top + 2.7, 0.42)
 
 
 def draw():
@@ -412,17 +444,25 @@ def draw():
 def route_channel(core, channel, y, above=()):
     """Tracks of Metal3 above a row, one a net, with room for the nets that drop in from above."""
     pins = [pin for pin in core.pins if pin[0] == channel]
-    nets = sorted({pin[1] for pin in pins} | set(above), key=lambda net: (net not in STRAPPED, net in GUARDS, net))
+    nets = sorted({pin[1] for pin in pins} | set(above),
+                  key=lambda net: (net not in STRAPPED, net in GUARDS, GUARDS.get(net, ""), net))
     y += 0.6
+    below = None  # the shield track just below, while the last track drawn is one
     for net in nets:
         width = STRAP if net in STRAPPED and any(pin[6] for pin in pins if pin[1] == net) else TRACK
-        if net in GUARDS:
-            core.shields.append((channel, net, y + TRACK / 2))
+        supply = GUARDS.get(net)
+        if supply and not (below and below[1] == supply):
+            below = [channel, supply, y + TRACK / 2, []]
+            core.shields.append(below)
             y += TRACK + TRACK_SPACE
+        if supply:
+            below[3].append(net)
         core.tracks[channel, net] = (y + width / 2, width)
         y += width + (1.0 if width > TRACK else TRACK_SPACE)
-        if net in GUARDS:
-            core.shields.append((channel, net, y + TRACK / 2))
+        below = None
+        if supply:
+            below = [channel, supply, y + TRACK / 2, [net]]
+            core.shields.append(below)
             y += TRACK + TRACK_SPACE
     return y + 1.0
 
@@ -449,27 +489,33 @@ def connect(core):
             core.square("Via3", x, track_y, VIA)
 
     # SPINE
-    # Nets in more than one channel meet in Metal4 columns left of the rows.
-    channels = defaultdict(list)
+    # Nets in more than one channel meet in Metal4 columns left of the rows, and every supply
+    # that shields a net has one. A supply's second column holds only its shield tracks.
+    channels = defaultdict(set)
     for channel, net in core.tracks:
-        channels[net].append(channel)
-    shared = sorted((net for net, found in channels.items() if len(found) > 1),
-                    key=lambda net: (SPINE_END.index(net) if net in SPINE_END else -1, net))
-    column, columns = -1.7, {}
-    for net in shared:
+        channels[net].add(channel)
+    for channel, supply, _y, _guarded in core.shields:
+        channels[supply].add(channel)
+    spined = [net for net in SPINE_END if len(channels[net]) > 1 or net in GUARDS.values()]
+    spined = sorted(net for net in channels if len(channels[net]) > 1 and net not in SPINE_END) + spined
+    column, columns = -1.7, defaultdict(list)
+    for net in spined:
         half = 0.2 if net in SUPPLIES else 0.1
         column -= half + COLUMN_SPACE
-        columns[net] = column
-        ys = [core.tracks[channel, net][0] for channel in channels[net]]
-        ys += [y for _channel, guarded, y in core.shields if GUARDS[guarded] == net]
+        ys = [y for _channel, supply, y, _guarded in core.shields if supply == net]
+        if not columns[net]:
+            ys += [core.tracks[channel, net][0] for channel in channels[net] if (channel, net) in core.tracks]
+            for channel in channels[net]:
+                if (channel, net) in core.tracks:
+                    spans[channel, net].append(column)
+        columns[net].append(column)
         core.box("Metal4", column - half, min(ys) - 0.145, column + half, max(ys) + 0.145)
         for y in ys:
             core.square("Via3", column, y, VIA)
-        for channel in channels[net]:
-            spans[channel, net].append(column)
-        column -= half + (1.0 if shared[min(shared.index(net) + 1, len(shared) - 1)] == SPINE_END[0] else 0.0)
-    for channel, guarded, y in core.shields:
-        core.box("Metal3", columns[GUARDS[guarded]] - 0.25, y - TRACK / 2, max(spans[channel, guarded]) + 0.5, y + TRACK / 2)
+        column -= half
+    for channel, supply, y, guarded in core.shields:
+        right = max(max(spans[channel, net]) for net in guarded)
+        core.box("Metal3", min(columns[supply]) - 0.25, y - TRACK / 2, right + 0.5, y + TRACK / 2)
     for (channel, net), xs in spans.items():
         track_y, width = core.tracks[channel, net]
         core.box("Metal3", min(xs) - 0.25, track_y - width / 2, max(max(xs), min(xs) + 0.5) + 0.25, track_y + width / 2)
