@@ -95,11 +95,48 @@ of the script, so a size change is an edit there and `make layout`.
   replica in the array's surroundings.
 - OUT, VDD_OUT and VSS are 13 um Metal3 straps above the output pair (25 mA peak at
   2 mA/um), reached from every source and drain strip by 0.63 um of Metal2.
-- X runs between VSS tracks, RG between VDD_OUT tracks, and Metal4 on VDD_OUT lies
-  under xcr's bottom plate. In a first drawing without them, 63 fF from X to VDD_IN
-  and to the input mirror's gate took PSRR at 20 kHz from 71.7 to 64.4 dB, and 44 fF
-  from RG to VSS took pdrv_follows_vdd from 2.4% to 4.1% (psrr bench, typical, with
-  the driver's input not yet cascoded).
+
+Nets that must stay quiet or must follow a supply are guarded. Each runs between
+tracks of its own supply in every channel, and its spine column stands between
+columns of that supply:
+
+| Net | Guarded by | Why |
+|---|---|---|
+| X, drv.VBNF | VSS | high-impedance nodes referenced to VSS (X under the outer Miller capacitor, VBNF the filtered gate of xmsn, the sink under the NMOS cascode) |
+| CSN, NDRV | VSS | referenced to VSS, CSN where the inner Miller capacitor returns |
+| PDRV, RG | VDD_OUT | must follow VDD_OUT |
+| in.A | VDD_IN | the input mirror's gate, must follow VDD_IN |
+| drv.D, drv.CSP | VDD_DRV | the driver's mirror, must follow VDD_DRV |
+
+EN sits at VDD in RUN, so its column stands with the supplies, away from the input
+stage's columns. Metal4 on VDD_OUT lies under xcr's bottom plate (RG), xcr stands
+6 um further from xcf, and TopMetal1 on xcf's bottom plate (VSS) runs between xcf's
+top plate (VBNF) and xcr. In a first drawing with no guards, 63 fF from X to VDD_IN
+and to the input mirror's gate took PSRR at 20 kHz from 71.7 to 64.4 dB, and 44 fF
+from RG to VSS took pdrv_follows_vdd from 2.4% to 4.1% (psrr bench, typical, with the
+driver's input not yet cascoded). With X and RG guarded alone, the extraction still
+held these couplings (fF, from the netlist of the typical psrr run):
+
+| Coupling | X and RG guarded | All guarded |
+|---|---|---|
+| in.A to in.F1 | 29.5 | 0 |
+| in.A to VSS and ENB | 20.2 | 6.9 (VSS only, the tracks over the substrate) |
+| drv.VBNF to the driver's cascode bias drv.VBPC | 17.0 | 0 |
+| drv.VBNF to VDD_OUT | 2.46 | 0.12 |
+| CSN to EN | 13.9 | 0.18 |
+| PDRV to NDRV | 42.2 | 2.3 |
+| PDRV to VSS, out.RN and out.RNA | 26.6 | 15.2 |
+| X to nets that follow a supply | 4.9 | 5.4 |
+| Total wiring capacitance | 3367 | 3934 |
+
+The couplings into the input mirror's gate and into VBNF mattered most. In the
+supply-path bench (`make paths`, typical) the input stage's path to the load fell
+from -68.2 to -83.9 dB at 20 kHz and from -54.3 to -74.5 dB at 100 kHz. Before, that
+path nearly cancelled the driver stack's (-73.7 and -54.8 dB), so the sum depended on
+stray capacitance. Now the driver stack's own path (-74.6 and -60.5 dB, almost all
+from the devices) sets PSRR from 20 to 100 kHz. Of X's remaining 5.4 fF, 2.4 fF lie
+between the drain and gate stubs of xm11 (X and in.VBPC), and the rest is where X's
+tracks cross other nets' spine columns.
 
 `signoff run signoff/mikora_core.toml` checks the core alone and ends `SIGNOFF PASS`:
 
@@ -107,8 +144,8 @@ of the script, so a size change is an edit there and `make layout`.
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
 | LVS, Magic and netgen | 77 devices and 14 ports match |
-| Area | 61,246 um2 (263.3 x 232.6 um) |
-| Wiring capacitance | 3367 fF |
+| Area | 64,861 um2 (267.9 x 242.1 um) |
+| Wiring capacitance | 3934 fF |
 | core_pm_cap, coreloop bench | 74.7, 76.1 and 72.8 deg at typical, slow and fast (at least 50) |
 | Planted fault | the inner Miller capacitor's top plate on X, caught by LVS |
 
@@ -126,25 +163,72 @@ side on this machine beside other jobs:
 
 | Figure | Schematic | Extracted core | Bench |
 |---|---|---|---|
-| psrr_217 | 85.13 dB | 85.39 dB | psrr |
-| PSRR at 20 kHz | 75.5 dB | 72.3 dB | psrr |
-| psrr_1meg | 50.1 dB | 61.2 dB | psrr |
-| pdrv_follows_vdd | 2.65% | 2.98% | psrr |
-| pm_load | 69.11 deg | 69.09 deg | loop |
-| pm_cap | 75.45 deg | 74.71 deg | loop |
-| thd_10mw, 3.0 V | -79.11 dB | -79.08 dB | thd |
-| Wall time of psrr, loop and thd | 9.7, 31 and 250 s | 20, 86 and 470 s | |
+| psrr_217 | 85.13 dB | 85.40 dB | psrr |
+| PSRR at 20 kHz | 75.5 dB | 77.9 dB | psrr |
+| PSRR at 100 kHz | 62.4 dB | 65.0 dB | psrr |
+| psrr_1meg | 50.1 dB | 49.2 dB | psrr |
+| pdrv_follows_vdd | 2.65% | 3.04% | psrr |
+| pm_load | 69.11 deg | 68.54 deg | loop |
+| pm_cap | 75.45 deg | 74.74 deg | loop |
+| thd_10mw, 3.0 V | -79.11 dB | -79.09 dB | thd |
+| Wall time of psrr, loop and thd | 10.9, 28 and 204 s | 20, 70 and 419 s | |
 
 The thd run keeps its number of accepted time points (116,027 on the schematic,
-117,578 extracted), so the extracted core costs about twice the time a point. At
-slow and fast the extracted core reads psrr_217 91.44 and 81.99 dB, PSRR at 20 kHz
-71.8 and 74.0 dB, psrr_1meg 54.5 and 52.6 dB and pdrv_follows_vdd 3.01% and 3.00%.
-At typical, wake reads 107.6 us to settle, 0.824 mA of quiescent current and 1.75 mA
-of peak speaker current (90,332 time points in 426 s), and noise 19.96 uVrms.
+117,481 extracted), so the extracted core costs about twice the time a point. At
+slow and fast the extracted core reads psrr_217 91.48 and 81.99 dB, PSRR at 20 kHz
+79.5 and 75.3 dB, PSRR at 100 kHz 67.5 and 62.3 dB, psrr_1meg 51.2 and 45.8 dB,
+pdrv_follows_vdd 3.08% and 3.07%, pm_load 69.84 and 66.47 deg and pm_cap 76.14 and
+72.83 deg. At typical, wake reads 107.8 us to settle, 0.824 mA of quiescent current
+and 1.91 mA of peak speaker current (92,344 time points in 425 s), and noise
+19.96 uVrms.
 
-The planted slip of the technique now lands in the schematic and in the drawing
-alike. On the extraction it leaves psrr_217 within 0.04 dB, and fails
-pdrv_follows_vdd (43.1% at typical, 89.8% at fast) and psrr_1meg (39.4 and 32.9 dB).
+PSRR at 1 MHz was 61.2, 54.5 and 52.6 dB on the drawing with only X and RG guarded,
+more than the schematic's 50.1, 57.9 and 46.3 dB at typical, slow and fast. That
+margin came from the strays of the input mirror's gate, which cancelled part of the
+driver stack's path there. With them gone, psrr_1meg at fast is 0.8 dB above its row.
+The guard on the driver's mirror added 0.4 to 1.0 dB at 1 MHz. What is left at fast
+comes mostly from the devices, and the largest strays are in.A to the substrate
+(6.9 fF) and drv.D to VSS (6.2 fF), which the guards do not reach. The peak speaker
+current during wake-up rose from 1.75 to 1.91 mA at typical.
+
+The planted slip of the technique lands in the schematic and in the drawing alike.
+On the extraction it leaves psrr_217 within 0.05 dB, and fails pdrv_follows_vdd
+(43.1% at typical, 89.8% at fast) and psrr_1meg (37.4 and 31.8 dB). Against the
+slip, with the patch applied to a copy of this tree and `make layout`, both run with
+`signoff sim signoff/mikora.toml psrr --corner typical,slow,fast --samples 0` on the
+extracted core:
+
+| Corner | 217 Hz | 20 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|
+| typical, design / slip | 85.395 / 85.400 dB | 77.94 / 77.87 dB | 64.99 / 64.43 dB | 49.2 / 37.4 dB |
+| slow, design / slip | 91.481 / 91.481 dB | 79.50 / 79.77 dB | 67.47 / 67.69 dB | 51.2 / 54.6 dB |
+| fast, design / slip | 81.988 / 82.030 dB | 75.26 / 75.31 dB | 62.33 / 61.60 dB | 45.8 / 31.8 dB |
+
+With only X and RG guarded the slip led at typical by 0.51 dB at 20 kHz and 2.03 dB
+at 100 kHz. Over the sweep from 217 Hz to 100 kHz the slip still leads in three
+places:
+
+- At typical by at most 0.005 dB from 217 Hz to 2.5 kHz, and at fast by 0.04 dB from
+  217 Hz to 6 kHz. The schematics show the same (0.005 dB up to 1 kHz at typical,
+  0.04 dB up to 16 kHz at fast), so the drawing plays no part. At fast and 217 Hz the
+  slip's driver-stack path is -102.7 dB against the design's -103.0 dB (paths bench),
+  and it opposes the input stage's path (-83.0 dB), so it cancels slightly more of
+  it. At typical the slip's output-stage path (-144.0 dB against -150.3 dB) does the
+  same.
+- At slow over the whole sweep, by 0.001 dB at 217 Hz and at most 0.28 dB at 35 kHz.
+  The slip's drawing has taller rows, so xcr joins the input stage's NMOS channel and
+  0.90 fF from VDD_OUT reaches in.F1, against 0.06 fF in the design. That coupling
+  opposes the driver stack's path. With it taken out of the slip's extracted netlist
+  (the same run's deck, rerun in ngspice), the slip reads 79.40 and 67.23 dB at 20
+  and 100 kHz, and the design leads or equals it over the whole sweep. On the
+  schematics the design leads at slow by up to 0.12 dB.
+- At fast by up to 0.065 dB from 6 to 32 kHz, where the same 0.90 fF acts. Without it
+  the slip leads only below 6 kHz (on the schematics, below 16 kHz).
+
+A deliberate capacitor from VDD to in.F1, of the order of 20 fF by the share that the
+29 fF from in.A to in.F1 had in the old extraction, could cancel most of the driver
+stack's path as that coupling once did by accident. It would be a change to the
+circuit, and it would hold only as well as the two paths track over the corners.
 
 ## Set-up
 
