@@ -191,6 +191,22 @@ Each attempt raised both figures together, as the analysis predicts. The row psr
 (41 dB) separates the two at typical and fast, and the separation at slow stays
 listed in signoff/pending.
 
+## Supply rejection lost to strays in the first drawing
+On the first extraction of the core the design read 72.3 dB at 20 kHz and 61.4 dB at
+100 kHz at typical, against 72.8 and 63.4 dB for the planted slip, and 2 to 5 dB less
+at 100 kHz than on the schematic. Removing couplings from the extracted netlist one
+at a time showed the cause: 29.5 fF from the input mirror's gate (A) to the folding
+node F1, and 17 fF from the driver's filtered sink gate (VBNF) to the PMOS cascode's
+gate. The drawing now runs X, VBNF, CSN and NDRV between VSS tracks, PDRV and RG
+between VDD_OUT tracks, A between VDD_IN tracks and the driver's D and CSP between
+VDD_DRV tracks, each spine column between columns of its own supply, and screens
+xcf's top plate with TopMetal1 on VSS. The design then reads 77.9 and 65.0 dB at
+typical and leads the slip from 2.5 kHz to 100 kHz there. The first drawing's better
+psrr_1meg (61.2 dB at typical) came from the A to F1 coupling cancelling the driver's
+path, and the guarded drawing reads 49.2, 51.2 and 45.8 dB, close to the schematic's.
+At slow the slip still reads up to 0.28 dB more from 217 Hz to 100 kHz, through
+0.90 fF from VDD_OUT onto F1 in the slip's own, taller drawing; that stays listed.
+
 ## Open
 - The peak speaker current during wake-up is still above the 1 mA target at typical
   and slow.
