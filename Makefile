@@ -28,9 +28,11 @@ test: $(VENV)/done rtl
 # KLayout's Python draws it with the kit's PCells.
 layout: build/layout/core.gds
 
+# The kit's PCell library writes and deletes a fixed file name in the temporary
+# folder, so builds that run side by side (the faults check) each get their own.
 build/layout/core.gds: layout/core.py
-	mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py $@
+	mkdir -p $(@D)/tmp
+	TMPDIR=$(CURDIR)/$(@D)/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py $@
 
 # The picture in doc/ is committed; this target redraws it.
 picture: build/layout/core.gds

@@ -11,14 +11,17 @@ THD of a 1 kHz tone at 10 mW, or at level, in RUN with both supply ripples
 .include rippled_supply.inc
 vvddd vddd 0 {vddd}
 
-* RUN STATE
-vbias_en bias_en_l 0 {vddd}
-vamp_en amp_en_l 0 {vddd}
-vclamp clamp_l 0 0
+* WAKE-UP
+* The enables step through the sequencer's states once the rail is up (BIAS at 8 us,
+* SETTLE at 40 us, RUN at 104 us). With every stage enabled while the rail ramped, a
+* run at fast stopped on a time step too small during the ramp.
+vbias_en bias_en_l 0 pwl(0 0 8u 0 8.0001u {vddd})
+vamp_en amp_en_l 0 pwl(0 0 40u 0 40.0001u {vddd})
+vclamp clamp_l 0 pwl(0 {vddd} 104u {vddd} 104.0001u 0)
 
 * REFERENCE AND DAC
 * 0.804 V at the DAC puts 0.8 V, 10 mW, on the 32 ohm, and level scales the power. The
-* DAC idles at 1.5 V while the macro powers up in RUN and steps to the tone's peak at
+* DAC idles at 1.5 V while the macro wakes and steps to the tone's peak at
 * 150 us (vhold cancels the tone until then), so the preset coupling capacitor needs no
 * settling.
 vref_source ref_source 0 1.5
