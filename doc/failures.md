@@ -207,6 +207,17 @@ path, and the guarded drawing reads 49.2, 51.2 and 45.8 dB, close to the schemat
 At slow the slip still reads up to 0.28 dB more from 217 Hz to 100 kHz, through
 0.90 fF from VDD_OUT onto F1 in the slip's own, taller drawing; that stays listed.
 
+## Time step too small while the rail ramped in thd
+On the guarded drawing the thd bench at fast stopped at 3.07 us, during the 5 us rail
+ramp from rest, with a time step of 1e-19 s at the supply feed. The bench powered up
+with every stage enabled, so the bias, the output pair and the level shifters all
+started on a rail still rising. rshunt, a smaller maximum step, trapezoidal
+integration, trtol, abstol or a 10 us ramp each got the same deck past that point,
+which marks the failure as numerical, not as a fault of the circuit. The bench now
+steps its enables through the sequencer's states after the rail is up (BIAS at 8 us,
+SETTLE at 40 us, RUN at 104 us, the tone at 150 us), as func and wake do with the RTL,
+and runs at all three corners.
+
 ## Open
 - The peak speaker current during wake-up is still above the 1 mA target at typical
   and slow.
