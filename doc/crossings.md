@@ -5,7 +5,11 @@ do not: at the crossings of process, supply and temperature, through both supply
 orders, through a wake-up after the DAC slept, through supply ramps of other speeds and
 across a longer power-down. No row of the specification reads their benches, so
 `signoff run` leaves them out, and each make target runs them through `signoff sim`,
-two at a time. Every figure here comes from the schematic, since no layout is drawn yet.
+two at a time. psrr and loop simulate the extracted core, with the bias, the buffer and
+the level shifters as schematics. signoff labels such a row "on the schematic" because
+part of the bench is. The other benches run on the schematics: startup, cmbuf and shift
+hold no part of the core, and dcpeak and the benches of the later sections read device
+operating points by name, which the extraction does not keep.
 
 | Target | Benches | Section |
 |---|---|---|
@@ -62,24 +66,24 @@ read from the header that signoff wrote for the run.
 | level_shift | shift | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | shifter_dark: 56.11 ns (at most 1000), met on the schematic | `signoff sim signoff/mikora.toml shift --corner fast --at temp=-40 --samples 0` |
 | level_shift | shift | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | shifter_dark: 65.12 ns (at most 1000), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml shift --corner ss_low_rc --samples 0` |
 | level_shift | shift | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | shifter_dark: 89.54 ns (at most 1000), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml shift --corner ff_high_rc --samples 0` |
-| core | psrr | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | psrr_217: 78.85 dB (at least 70), met<br>pdrv_follows_vdd: 2.292 % (at most 10), met<br>psrr_1meg: 51.72 dB (at least 41), met | `signoff sim signoff/mikora.toml psrr --corner slow --at vdd=3.6 --samples 0` |
-| core | psrr | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | psrr_217: 81.17 dB (at least 70), met<br>pdrv_follows_vdd: 2.95 % (at most 10), met<br>psrr_1meg: 51.38 dB (at least 41), met | `signoff sim signoff/mikora.toml psrr --corner fast --at vdd=3.0 --samples 0` |
-| core | psrr | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | psrr_217: 82.43 dB (at least 70), met<br>pdrv_follows_vdd: 2.582 % (at most 10), met<br>psrr_1meg: 55.37 dB (at least 41), met | `signoff sim signoff/mikora.toml psrr --corner slow --at temp=85 --samples 0` |
-| core | psrr | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | psrr_217: 78.34 dB (at least 70), met<br>pdrv_follows_vdd: 2.427 % (at most 10), met<br>psrr_1meg: 45.21 dB (at least 41), met | `signoff sim signoff/mikora.toml psrr --corner fast --at temp=-40 --samples 0` |
-| core | psrr | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | psrr_217: 94.96 dB (at least 70), met<br>pdrv_follows_vdd: 3.092 % (at most 10), met<br>psrr_1meg: 51.12 dB (at least 41), met | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml psrr --corner ss_low_rc --samples 0` |
-| core | psrr | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | psrr_217: 78.81 dB (at least 70), met<br>pdrv_follows_vdd: 2.348 % (at most 10), met<br>psrr_1meg: 55.36 dB (at least 41), met | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml psrr --corner ff_high_rc --samples 0` |
-| core | loop | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | pm_load: 70.89 deg (at least 50), met<br>pm_cap: 76.85 deg (at least 50), met | `signoff sim signoff/mikora.toml loop --corner slow --at vdd=3.6 --samples 0` |
-| core | loop | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | pm_load: 66.71 deg (at least 50), met<br>pm_cap: 73.56 deg (at least 50), met | `signoff sim signoff/mikora.toml loop --corner fast --at vdd=3.0 --samples 0` |
-| core | loop | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | pm_load: 70.3 deg (at least 50), met<br>pm_cap: 76.87 deg (at least 50), met | `signoff sim signoff/mikora.toml loop --corner slow --at temp=85 --samples 0` |
-| core | loop | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | pm_load: 67.46 deg (at least 50), met<br>pm_cap: 73.62 deg (at least 50), met | `signoff sim signoff/mikora.toml loop --corner fast --at temp=-40 --samples 0` |
-| core | loop | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | pm_load: 67.71 deg (at least 50), met<br>pm_cap: 74.33 deg (at least 50), met | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml loop --corner ss_low_rc --samples 0` |
-| core | loop | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | pm_load: 70.04 deg (at least 50), met<br>pm_cap: 76.3 deg (at least 50), met | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml loop --corner ff_high_rc --samples 0` |
-| core | dcpeak | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 70.78 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 76.8 deg (pm_cap, at least 50), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner slow --at vdd=3.6 --samples 0` |
-| core | dcpeak | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 66.58 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 72.72 deg (pm_cap, at least 50), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner fast --at vdd=3.0 --samples 0` |
-| core | dcpeak | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 70.17 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 75.86 deg (pm_cap, at least 50), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner slow --at temp=85 --samples 0` |
-| core | dcpeak | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 67.34 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 73.58 deg (pm_cap, at least 50), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner fast --at temp=-40 --samples 0` |
-| core | dcpeak | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 67.59 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 73.76 deg (pm_cap, at least 50), no row reads it | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml dcpeak --corner ss_low_rc --samples 0` |
-| core | dcpeak | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 69.92 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 76.1 deg (pm_cap, at least 50), no row reads it | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml dcpeak --corner ff_high_rc --samples 0` |
+| core | psrr | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | psrr_217: 78.84 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.668 % (at most 10), met on the schematic<br>psrr_1meg: 51.25 dB (at least 41), met on the schematic | `signoff sim signoff/mikora.toml psrr --corner slow --at vdd=3.6 --samples 0` |
+| core | psrr | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | psrr_217: 81.39 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 3.342 % (at most 10), met on the schematic<br>psrr_1meg: 46.53 dB (at least 41), met on the schematic | `signoff sim signoff/mikora.toml psrr --corner fast --at vdd=3.0 --samples 0` |
+| core | psrr | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | psrr_217: 82.74 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.968 % (at most 10), met on the schematic<br>psrr_1meg: 46.6 dB (at least 41), met on the schematic | `signoff sim signoff/mikora.toml psrr --corner slow --at temp=85 --samples 0` |
+| core | psrr | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | psrr_217: 78.26 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.806 % (at most 10), met on the schematic<br>psrr_1meg: 46.5 dB (at least 41), met on the schematic | `signoff sim signoff/mikora.toml psrr --corner fast --at temp=-40 --samples 0` |
+| core | psrr | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | psrr_217: 95.14 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 3.524 % (at most 10), met on the schematic<br>psrr_1meg: 49.41 dB (at least 41), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml psrr --corner ss_low_rc --samples 0` |
+| core | psrr | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | psrr_217: 78.88 dB (at least 70), met on the schematic<br>pdrv_follows_vdd: 2.702 % (at most 10), met on the schematic<br>psrr_1meg: 49.7 dB (at least 41), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml psrr --corner ff_high_rc --samples 0` |
+| core | loop | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | pm_load: 70.3 deg (at least 50), met on the schematic<br>pm_cap: 76.18 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml loop --corner slow --at vdd=3.6 --samples 0` |
+| core | loop | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | pm_load: 66.12 deg (at least 50), met on the schematic<br>pm_cap: 72.79 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml loop --corner fast --at vdd=3.0 --samples 0` |
+| core | loop | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | pm_load: 69.72 deg (at least 50), met on the schematic<br>pm_cap: 76.2 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml loop --corner slow --at temp=85 --samples 0` |
+| core | loop | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | pm_load: 66.86 deg (at least 50), met on the schematic<br>pm_cap: 72.87 deg (at least 50), met on the schematic | `signoff sim signoff/mikora.toml loop --corner fast --at temp=-40 --samples 0` |
+| core | loop | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | pm_load: 66.99 deg (at least 50), met on the schematic<br>pm_cap: 73.54 deg (at least 50), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml loop --corner ss_low_rc --samples 0` |
+| core | loop | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | pm_load: 69.58 deg (at least 50), met on the schematic<br>pm_cap: 75.67 deg (at least 50), met on the schematic | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml loop --corner ff_high_rc --samples 0` |
+| core | dcpeak | ss, -40 C, 3.6 V | ss, 3.6 V, -40 C, res wcs, cap wcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 70.78 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 76.8 deg (pm_cap, at least 50), no row reads it<br>Input tail, Vds minus Vdsat, worst of idle, source and sink: 0.8222 V (the input stage's aim of 0.1 V), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner slow --at vdd=3.6 --samples 0` |
+| core | dcpeak | ff, 85 C, 3.0 V | ff, 3 V, 85 C, res bcs, cap bcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 66.58 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 72.72 deg (pm_cap, at least 50), no row reads it<br>Input tail, Vds minus Vdsat, worst of idle, source and sink: 0.1861 V (the input stage's aim of 0.1 V), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner fast --at vdd=3.0 --samples 0` |
+| core | dcpeak | ss, 85 C, 3.0 V | ss, 3 V, 85 C, res wcs, cap wcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 70.17 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 75.86 deg (pm_cap, at least 50), no row reads it<br>Input tail, Vds minus Vdsat, worst of idle, source and sink: 0.147 V (the input stage's aim of 0.1 V), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner slow --at temp=85 --samples 0` |
+| core | dcpeak | ff, -40 C, 3.6 V | ff, 3.6 V, -40 C, res bcs, cap bcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 67.34 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 73.58 deg (pm_cap, at least 50), no row reads it<br>Input tail, Vds minus Vdsat, worst of idle, source and sink: 0.8857 V (the input stage's aim of 0.1 V), no row reads it | `signoff sim signoff/mikora.toml dcpeak --corner fast --at temp=-40 --samples 0` |
+| core | dcpeak | ss MOS, bcs R and C | ss, 3 V, -40 C, res bcs, cap bcs, VDDD 1.08 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 67.59 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 73.76 deg (pm_cap, at least 50), no row reads it<br>Input tail, Vds minus Vdsat, worst of idle, source and sink: 0.1589 V (the input stage's aim of 0.1 V), no row reads it | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml dcpeak --corner ss_low_rc --samples 0` |
+| core | dcpeak | ff MOS, wcs R and C | ff, 3.6 V, 85 C, res wcs, cap wcs, VDDD 1.32 V | Rf loop into 32 ohm and 200 pF, worst of idle, source and sink: 69.92 deg (pm_load, at least 50), no row reads it<br>Rf loop into 200 pF, worst of idle, source and sink: 76.1 deg (pm_cap, at least 50), no row reads it<br>Input tail, Vds minus Vdsat, worst of idle, source and sink: 0.8763 V (the input stage's aim of 0.1 V), no row reads it | in the scratch copy build/records/crossings/project: `signoff sim signoff/mikora.toml dcpeak --corner ff_high_rc --samples 0` |
 
 Every run gave its figures.
 <!-- end crossings -->
@@ -88,13 +92,22 @@ Every run met every row that it bears on. The operating-point benches (psrr, loo
 dcpeak) found their operating point at every crossing, with the bias current inside
 its window and the speaker idle, so none of them ran from the transient fallback. The
 smallest margins are:
-- psrr_217 at 78.3 dB at ff, -40 C, 3.6 V, and psrr_1meg at 45.2 dB at the same;
-- pm_load at 66.7 degrees and pm_cap at 73.6 degrees, both at ff, 85 C, 3.0 V;
+- psrr_217 at 78.3 dB at ff, -40 C, 3.6 V, and psrr_1meg at 46.5 dB at the same and
+  at ff, 85 C, 3.0 V;
+- pm_load at 66.1 degrees and pm_cap at 72.8 degrees, both at ff, 85 C, 3.0 V;
 - at the 25 mA peaks of dcpeak, 66.6 and 72.7 degrees into the two loads, also at ff,
   85 C, 3.0 V, against the 50 degrees of the same rows (no row reads dcpeak);
+- the input tail's Vds minus Vdsat at 0.147 V at ss, 85 C, 3.0 V (dcpeak), above the
+  0.1 V the input stage aims for;
 - cmbuf_pm at 92.3 degrees and shifter_dark at 104 ns, both at ss, 85 C, 3.0 V;
-- pdrv_follows_vdd at 3.1% and bias_startup at 0.31 us, both with ss MOS and bcs
+- pdrv_follows_vdd at 3.5% and bias_startup at 0.31 us, both with ss MOS and bcs
   resistors and capacitors.
+
+The psrr bench also ran its 30 mismatch samples once at ss, 85 C, 3.0 V, on the
+extracted core: `signoff sim signoff/mikora.toml psrr --corner slow --at temp=85
+--samples 30 -j 4`. The worst sample reads 70.4 dB at 217 Hz and 70.5 dB at 20 kHz,
+and the quiescent current 0.69 to 0.87 mA. The row psrr_217_mismatch binds the samples
+at typical alone; at this crossing the worst sample keeps 0.4 dB above its 70 dB.
 
 ## Supply order
 

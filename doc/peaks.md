@@ -110,7 +110,7 @@ less the input's swing stops the run with an error.
 ## THD at low levels
 
 `make thd-levels` runs the thd bench (benches/thd.sp, both supply ripples, from rest
-in RUN) at 1 mW and 0.1 mW through `signoff sim signoff/mikora.toml thd --corner C
+through the sequencer's states, on the extracted core) at 1 mW and 0.1 mW through `signoff sim signoff/mikora.toml thd --corner C
 --at vdd=3.0 --at level=L`, two runs at a time, and prints THD, THD+N, the accepted time
 points and the wall time of each run. The deck's level parameter defaults to 10 mW,
 so the CI row thd_10mw is unchanged. `signoff sim` also prints that row against these
@@ -122,20 +122,18 @@ The mark is 10 dB below 0.1%, that is -70 dB.
 
 | Level | Corner | THD | THD+N | Accepted time points | Wall time |
 |---|---|---|---|---|---|
-| 1 mW | typical | -87.8 dB | -84.2 dB | 119180 | 213 s |
-| 1 mW | slow | -86.0 dB | -83.9 dB | 124795 | 229 s |
-| 1 mW | fast | -89.2 dB | -81.5 dB | 117147 | 208 s |
-| 0.1 mW | typical | -92.5 dB | -83.1 dB | 114410 | 198 s |
-| 0.1 mW | slow | -92.7 dB | -86.2 dB | 117730 | 226 s |
-| 0.1 mW | fast | -85.9 dB | -75.4 dB | 113177 | 215 s |
+| 1 mW | typical | -87.9 dB | -85.6 dB | 116452 | 552 s |
+| 1 mW | slow | -85.9 dB | -85.0 dB | 121639 | 570 s |
+| 1 mW | fast | -89.7 dB | -82.2 dB | 115164 | 539 s |
+| 0.1 mW | typical | -94.7 dB | -89.5 dB | 117876 | 569 s |
+| 0.1 mW | slow | -86.3 dB | -78.9 dB | 122836 | 501 s |
+| 0.1 mW | fast | -87.0 dB | -76.5 dB | 116146 | 461 s |
 
-Every run meets the mark, by 16 dB or more. The worst THD is at slow for 1 mW and at
-fast for 0.1 mW. At 0.1 mW the harmonics are 2 to 4 uV at the load, close to
-ngspice's voltage tolerance (vntol, 1 uV), and we have not checked the solver's floor
-at that level.
+Every run meets the mark, by 15.9 dB or more. The worst THD is at slow at both
+levels. At 0.1 mW the harmonics are 2 to 4 uV at the load, close to ngspice's voltage
+tolerance (vntol, 1 uV), and we have not checked the solver's floor at that level.
 
-Wall times are from one run each on this machine with two runs at a time, and include
-`signoff sim`'s set-up and the THD script. They can differ tenfold between machines, so
-the accepted time points are the figure to compare. The thd bench at its default
-10 mW, rerun at typical after the level parameter went in, read -79.1 dB as before and
-accepted 114805 points in 219 s, so the 1 MHz supply edges, not the tone, set the cost.
+Wall times are from one run each on this machine (8 cores, AMD EPYC) with two runs at
+a time, and include `signoff sim`'s set-up and the THD script. They can differ tenfold
+between machines, so the accepted time points are the figure to compare. The 1 MHz
+supply edges, not the tone, set the cost.
