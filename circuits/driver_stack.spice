@@ -10,7 +10,6 @@ xmpc VBPC VBN VSS VSS sg13_hv_nmos w=20u l=2u
 xmpcd VBPC VBPC VDD VDD sg13_hv_pmos w=4u l=1.5u         $ Vth + 0.3 V leaves 0.3 V across the mirror
 xmbx VCX IB VDD VDD sg13_hv_pmos w=9u l=2u
 xmcxd VCX VCX VSS VSS sg13_hv_nmos w=1u l=8u             $ about 1.3 V for the cascode at X
-xmnoff1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmnoff2 VBNC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmnoff3 VCX ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xmpoff VBPC EN VDD VDD sg13_hv_pmos w=1u l=0.4u
@@ -45,7 +44,11 @@ xmsn CSN VBNF VSS VSS sg13_hv_nmos w=80u l=2u ng=8        $ 40 uA sink, matches 
 
 * SINK FILTER
 * Bias current that moves with the supply enters the stack here, where the inner
-* Miller loop turns it into output voltage, so the sink's gate is filtered.
+* Miller loop turns it into output voltage, so the sink's gate is filtered. VBN has no
+* switch to VSS: it follows IB, which is live in BIAS, so the filter is charged before
+* EN and the sink holds NDRV down from the first moment of SETTLE. Switched off with
+* the stage, VBNF took 5 us to rise, and the floating pair lifted NDRV to 1.2 V against
+* the clamp (12.7 mA into the speaker at slow, on the extracted core).
 xmrf VBN VDD VBNF VSS sg13_hv_nmos w=0.3u l=20u
 xcf VBNF VSS cap_cmim w=58u l=58u                        $ 5 pF
 xmcn NDRV VBNC CSN VSS sg13_hv_nmos w=40u l=0.5u ng=4

@@ -46,7 +46,6 @@ MOS = {
     "xdrv.xmpcd": ("p", "drv.VBPC", "drv.VBPC", "VDD_DRV", "VDD_DRV", 4, 1.5, 1),
     "xdrv.xmbx": ("p", "drv.VCX", "IB_DRV", "VDD_DRV", "VDD_DRV", 9, 2, 1),
     "xdrv.xmcxd": ("n", "drv.VCX", "drv.VCX", "VSS", "VSS", 1, 8, 1),
-    "xdrv.xmnoff1": ("n", "drv.VBN", "ENB", "VSS", "VSS", 1, 0.45, 1),
     "xdrv.xmnoff2": ("n", "drv.VBNC", "ENB", "VSS", "VSS", 1, 0.45, 1),
     "xdrv.xmnoff3": ("n", "drv.VCX", "ENB", "VSS", "VSS", 1, 0.45, 1),
     "xdrv.xmpoff": ("p", "drv.VBPC", "EN", "VDD_DRV", "VDD_DRV", 1, 0.4, 1),
@@ -161,7 +160,7 @@ ROWS = [
     ("driver and output bias, NMOS; driver, PMOS", [
         ("VSS", units("xout.xmabn") + units("xout.xmrnab") + units("xout.xmsd") + units("xout.xmrps")
          + units("xout.xmsnoff") + units("xout.xmnpark")
-         + units("xdrv.xmnd") + units("xdrv.xmpc") + units("xdrv.xmncd") + units("xdrv.xmcxd") + units("xdrv.xmnoff1")
+         + units("xdrv.xmnd") + units("xdrv.xmpc") + units("xdrv.xmncd") + units("xdrv.xmcxd")
          + units("xdrv.xmnoff2") + units("xdrv.xmnoff3") + units("xdrv.xmxr") + units("xdrv.xmxsw")
          + units("xdrv.xmx") + units("xdrv.xmxc") + units("xdrv.xmxen") + units("xdrv.xmsn") + units("xdrv.xmcn")
          + units("xdrv.xmrf")),

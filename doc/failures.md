@@ -218,6 +218,22 @@ steps its enables through the sequencer's states after the rail is up (BIAS at 8
 SETTLE at 40 us, RUN at 104 us, the tone at 150 us), as func and wake do with the RTL,
 and runs at all three corners.
 
+## Click at wake-up on the extracted core at slow
+The final sign-off run on the guarded drawing read 12.7 mA of peak speaker current at
+slow in the wake bench (1.91 mA at typical, 0.59 mA at fast), against 1.74 mA on the
+schematic at slow. Node voltages saved from the same deck at slow showed NDRV rising
+to 1.2 V at the start of SETTLE, with the clamp still holding OUT, so the output NMOS
+pulled OUT to 1.24 V for 3 us. The sink xmsn had no gate voltage: its switch held VBN
+at VSS until EN, and the sink filter added for supply rejection (0.3u/20u into 5 pF)
+then took about 5 us to charge VBNF. Until then nothing held NDRV down, and the
+floating pair passed the driver's current into it. The schematic sat on the edge of
+the same fault, with NDRV at 0.31 V. Parking RN at VSS in OFF (tried on the extracted
+netlist) changed nothing of this and read 15.2 mA at slow and 3.0 mA at typical. The
+switch on VBN is gone: VBN follows IB, which is live in BIAS, so the filter is charged
+before SETTLE. On the extracted netlist with the switch deleted, the wake deck read
+0.97 mA at slow and 1.97 mA at typical. BIAS now costs the 10 uA of VBN's diode and
+10 uA in xmpc against VBPC's switch; RUN and OFF are unchanged.
+
 ## Open
 - The peak speaker current during wake-up is still above the 1 mA target at typical
   and slow.
