@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: rtl test layout picture typical signoff paths dcpeak thd-levels clean
+.PHONY: rtl test layout picture typical signoff paths dcpeak thd-levels thd-hot clean
 
 rtl: build/rtl/sequencer.vvp
 
@@ -75,6 +75,17 @@ $(THD_RUNS): thd-%:
 	/usr/bin/time -f %e -o $(THD_DIR)/$@.seconds signoff sim signoff/mikora.toml thd \
 	  --corner $(word 2,$(subst -, ,$*)) --at vdd=3.0 --at level=$(word 1,$(subst -, ,$*)) \
 	  --out $(THD_DIR)/$@ > $(THD_DIR)/$@.log 2>&1 || { cat $(THD_DIR)/$@.log; exit 1; }
+
+# THD AT 10 MW AT SS, 85 C, 3.0 V
+# The crossing where the output PMOS has the least drive; CI runs thd at the three corners.
+thd-hot: $(VENV)/done layout
+	@mkdir -p $(THD_DIR)
+	/usr/bin/time -f %e -o $(THD_DIR)/thd-hot.seconds signoff sim signoff/mikora.toml thd \
+	  --corner slow --at temp=85 --at vdd=3.0 --out $(THD_DIR)/thd-hot > $(THD_DIR)/thd-hot.log 2>&1 \
+	  || { cat $(THD_DIR)/thd-hot.log; exit 1; }
+	@echo "thd-hot: $$(grep -ho 'thd_db=[^,]*, thdn_db=[^ ,]*' $(THD_DIR)/thd-hot.log)" \
+	  "rows=$$(grep -h 'No. of Data Rows' $(THD_DIR)/thd-hot/spec/thd/*/run.log | awk '{print $$NF}')" \
+	  "seconds=$$(cat $(THD_DIR)/thd-hot.seconds)"
 
 clean:
 	rm -rf build

@@ -3,7 +3,11 @@ Design review
 
 The plan was read by reviewers who had no part in it, with the requirements and the
 plan alone. The table keeps each fault they showed, how it was settled, and the run
-that now covers it. Rows 13 and 14 come from a second reading of the plan.
+that now covers it. Rows 13 and 14 come from a second reading of the plan, and rows
+15 to 22 from a review of the first landing, whose figures came from schematic runs of
+its benches on a clean clone. Figures in the rows below name their source and run; the
+sign-off run is `signoff run signoff/mikora.toml` on the commit that made the driver's
+sink bias live in BIAS, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +49,8 @@ that now covers it. Rows 13 and 14 come from a second reading of the plan.
        0.6 V across them, the PMOS gives 26 mA (ss -40 C) and 30 mA (ff 85 C) with
        PDRV at 1.2 V, and 22 mA at ss 85 C, where PDRV must reach about 1.05 V; the
        NMOS gives 26 to 37 mA with NDRV at VDD - 1.2 V.
-     - thd bench at every corner on 3.0 V; the ss 85 C crossing is not run yet
+     - thd bench at every corner on 3.0 V (fast is ff, 85 C); make thd-hot at ss, 85 C,
+       3.0 V
    * - 5
      - A wake bench that takes its own last sample as final cannot see the 220 uF
        recharging.
@@ -74,7 +79,9 @@ that now covers it. Rows 13 and 14 come from a second reading of the plan.
      - medium
      - Long-channel leakers pull every shifter to its OFF level when both
        pull-downs are off; EN must stay low until both supplies are valid.
-     - shift bench and the shifter_dark row; the two supply orders are not run yet
+     - shift bench and the shifter_dark row; make supply-order runs both supply orders
+       (Runs outside CI, Supply order), where the shifters sit nearer ON for 0.9 to 1.2 us
+       of the ramp (listed)
    * - 9
      - The 1 nH feed rings against the on-chip capacitance for hundreds of points
        per 1 MHz edge.
@@ -115,4 +122,97 @@ that now covers it. Rows 13 and 14 come from a second reading of the plan.
      - Transmission gates, opened by AMP_EN, cut both resistors from INN outside
        SETTLE and RUN. The two gates match, so the gain stays Rf/Rin.
      - offdrain bench and the off_drain row (IN at 0 V in OFF); func for the gain in
-       RUN. A wake-up after a long OFF with IN at 0 V is not run yet.
+       RUN; make wake-asleep wakes the macro after the DAC slept at 0 V (Runs outside
+       CI, Wake-up after the DAC slept).
+   * - 15
+     - The VDD-referenced PDRV did not show at the load: with the slip (VBP, and so
+       PDRV, referenced to VSS) PSRR moved by under 0.1 dB from 217 Hz to 100 kHz, and
+       at 1 MHz the slip was better (26.5 against 25.6 dB at typical).
+     - high
+     - The supply-path bench (one block's supply rippled at a time) put the 1 MHz
+       ripple in the driver stack's path, through the inner Miller capacitors. The inner
+       capacitor now returns to the NDRV cascode's source (CSN), the driver's NMOS at X
+       is cascoded, the sink's gate is filtered, and the bias core is cascoded. Before,
+       PSRR at 1 MHz read 25.6 dB against the slip's 26.5 dB at typical (schematic). On
+       the extracted core (sign-off run and its faults check) it reads 49.2, 51.2 and
+       45.8 dB at typical, slow and fast against the slip's 37.4, 54.6 and 31.8 dB, so
+       the design leads by 11.8 and 14.0 dB at typical and fast. From 217 Hz to 100 kHz
+       the slip leads by at most 0.005 dB at typical and 0.065 dB at fast, and by up to
+       0.28 dB at slow, where 0.90 fF of the slip's own drawing acts (listed). At slow
+       the slip's floating PMOS stops conducting, so its PDRV follows VDD through the
+       output PMOS's own gate capacitance and no 6 dB separation exists there; three
+       attempts are in the failure notes. The input stage's path fell from -68.2 to
+       -83.9 dB at 20 kHz with the guarded drawing (paths bench, typical).
+     - paths bench (make paths); psrr bench to 10 MHz; project row psrr_1meg (41 dB)
+       with the fault pdrv_from_vss_1meg; the separation at slow is listed in
+       signoff/pending
+   * - 16
+     - The output pair and the driver's cascodes leave saturation at the 25 mA peaks at
+       85 C on 3.0 V.
+     - medium
+     - Not widened. The DC peak bench gives Vds minus Vdsat at the peaks on 3.0 V:
+       output PMOS 0.010, 0.057 and -0.030 V at the source peak, PDRV cascode 0.078,
+       0.313 and -0.148 V at the sink peak, NDRV cascode 0.176, 0.352 and -0.014 V at
+       the source peak (typical, slow and fast, schematic). The driving device and the
+       idle side's cascode reach triode by up to 30 and 150 mV at fast, while the other
+       side carries the signal. THD at 10 mW on
+       3.0 V: -79.1, -76.9 and -82.6 dB at typical, slow and fast (row thd_10mw,
+       extracted core, sign-off run; fast is ff, 85 C), and -75.2 dB at ss, 85 C
+       (extracted core, make thd-hot), 15 dB inside the -60 dB row. Comments and notes
+       now state the measured margins, and the peaks are listed.
+     - dcpeak bench (make dcpeak); thd at fast on 3.0 V (row thd_10mw) and at ss, 85 C,
+       3.0 V (make thd-hot)
+   * - 17
+     - The idle output device keeps 4 to 16% of Iq at the peaks, against a quarter.
+     - medium
+     - Not re-ratioed. THD at 1 mW and at 0.1 mW on transistors is at least 10 dB below
+       the 0.1% mark at every corner: THD at 1 mW reads -87.9, -85.9 and
+       -89.7 dB, and at 0.1 mW -94.7, -86.3 and -87.0 dB, at typical, slow and fast
+       (THD+N -85.6 to -76.5 dB), 15.9 dB or more below the -70 dB mark (extracted
+       core, make thd-levels, Output peaks and low levels). The shortfall against the
+       quarter is listed.
+     - make thd-levels; dcpeak bench prints the currents at the peaks
+   * - 18
+     - The input tail sits 33 mV from triode at ss, 85 C, 3.0 V, against 200 mV.
+     - medium
+     - The tail and its reference family are four times wider at the same length:
+       147 mV or more between Vds and Vdsat at the crossings (dcpeak on the schematic,
+       make crossings). The psrr mismatch samples at ss,
+       85 C, 3.0 V: the worst of 30 samples reads 70.4 dB at 217 Hz and 70.5 dB
+       at 20 kHz on the extracted core (Runs outside CI, Crossings).
+     - make crossings; dcpeak bench
+   * - 19
+     - Mismatch costs 8 to 19 dB of PSRR at 217 Hz, and the spread of Iq is not known.
+     - medium
+     - Project rows on the worst of 30 samples at typical: psrr_217_mismatch (at least
+       70 dB) and iq_mismatch (at most 1.2 mA); class_ab_spread reports the spread of
+       the output pair's idle current. Worst samples on the extracted core (sign-off
+       run): 74.9 dB and 0.963 mA, and the output stage's idle current spreads by 10.7%
+       (sigma over mean). The extraction before, with one device more, read 74.4 dB,
+       0.889 mA and 8.5%; its nominal figures agree with this one's to 0.02 dB, so the
+       difference comes from the mismatch samples, not from the nominal circuit. The
+       schematic's worst PSRR sample was 76.8 dB, 6.8 dB above the row before the
+       layout took its share.
+     - psrr bench with samples
+   * - 20
+     - The loop bench finds no operating point at ff, -40 C, 3.6 V.
+     - medium
+     - Three causes (the bond inductance's branch in the DC matrix, a floating gate in
+       the X precharge, and nodesets that covered eight nodes). The operating-point
+       benches feed VDD through 0.2 ohm, the precharge copy keeps its current, and each
+       bench settles its own circuit from rest for 50 us and starts Newton from every
+       node's voltage. The void guard is unchanged. At ff, -40 C, 3.6 V the loop bench gives 66.9 and 72.9 degrees into the two
+       loads (extracted core, make crossings).
+     - loop bench at the crossing (make crossings)
+   * - 21
+     - The stated simulation cost does not hold on another machine.
+     - low
+     - The README gives each bench's accepted time points beside its seconds and names
+       the machine. CI on 8 cores: @CI@.
+     - README cost table
+   * - 22
+     - Two documents stated what no run shows.
+     - low
+     - The rail-ramp note now describes the 5 us ramp from 0 V, with runs of slower
+       rails; the longer power-down figures come from make pd-long.
+     - failure notes; make rail-ramps; make pd-long

@@ -17,62 +17,79 @@ VREF ──(10 kohm, off chip)──┬── 20 pF cap_cmim
 IN ── Rin ── switch ──► INN ──► core (-)                     │
                          └── switch ── Rf ◄──── OUT ◄────────┴── 220 uF ── speaker with 200 pF
 core = input_stage ─X─► driver_stack ─► PDRV, NDRV ─► output_stage ─► OUT
-       outer Miller OUT to X, inner Miller OUT to the driver's cascode sources
+       outer Miller OUT to X, inner Miller OUT to the NDRV cascode's source (CSN)
 bias ─► IB_IN, IB_DRV, IB_AB, IB_CM (10 uA sinks)
 ```
 
 ## Results
 
-Every figure below comes from the schematic, from the run of `signoff run
-signoff/mikora.toml` on a commit before the core was drawn, in the bench named. The
-benches now simulate the extracted core; its figures so far are under Layout.
+Every figure in this section comes from one run of `signoff run signoff/mikora.toml`
+on the commit that made the driver's sink bias live in BIAS (the last change to a
+circuit), on this machine. Each bench simulates Magic's extraction of the drawn core
+(capacitance only) with the bias, the buffer and the level shifters as schematics;
+`benches/extracted_runs.py` lists the core's netlist in every run folder of that run.
+signoff labels these rows "met on the schematic", because part of each bench is a
+schematic, and the pending list carries that label as a tool item. The source column
+says which netlist of the core each figure comes from.
+
 Corners: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with high resistance
 and capacitance; fast is ff, 3.6 V, 85 C with low resistance and capacitance. The thd
 row runs every corner at 3.0 V.
 
-| Row | Limit | Typical | Worst corner | Bench |
-|---|---|---|---|---|
-| function_typical, function: gain at the load | -0.2 to 0.2 dB | -0.0008 dB | -0.0009 dB, fast | func |
-| thd_10mw: THD at 10 mW, 3.0 V | at most -60 dB | -79.1 dB | -76.9 dB, slow | thd |
-| psrr_217: PSRR at 217 Hz | at least 70 dB | 85.2 dB | 80.5 dB, fast | psrr |
-| psrr_20k_mismatch: PSRR at 20 kHz, 30 samples | at least 50 dB | 69.2 dB (worst sample) | | psrr |
-| pm_load: phase margin, 32 ohm with 200 pF | at least 50 deg | 69.1 deg | 67.0 deg, fast | loop |
-| pm_cap: phase margin, 200 pF alone | at least 50 deg | 75.5 deg | 73.6 deg, fast | loop |
-| wake: enable edge to settled output and current | at most 200 us | 102.5 us | 126.5 us, slow | wake |
-| power_down: supply current in OFF, bound at fast | at most 2 uA | 0.11 uA (`signoff sim`, see below) | 0.012 uA, fast | pd |
-| iq: quiescent supply current | at most 1.2 mA | 0.80 mA | | wake |
-| bias_startup: bias start-up | at most 20 us | 0.14 us | 0.23 us, slow | startup |
-| cmbuf_pm: buffer phase margin | at least 50 deg | 94.7 deg | 93.3 deg, slow | cmbuf |
-| noise (stretch): output noise, 20 Hz to 20 kHz | at most 20 uVrms | 20.2 uVrms, missed | | noise |
-| offset (reported): output offset, 3 sigma of 30 samples | no limit | -5.2 to +5.8 mV | | psrr |
-| model_psrr_1k, thdn_1mw_model (stretch) | 3 dB, -70 dB | not built | | model |
-| sequencer_bench, sequencer_reset | 0, 0 | not built | | seq |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | flow |
+| Row | Limit | Typical | Slow | Fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| function_typical, function: gain at the load | -0.2 to 0.2 dB | -0.0008 dB | -0.0008 dB | -0.0008 dB | extracted core | func |
+| thd_10mw: THD at 10 mW, 3.0 V | at most -60 dB | -79.1 dB | -76.9 dB | -82.6 dB | extracted core | thd |
+| psrr_217: PSRR at 217 Hz | at least 70 dB | 85.4 dB | 91.5 dB | 82.0 dB | extracted core | psrr |
+| psrr_20k_mismatch: PSRR at 20 kHz, worst of 30 samples | at least 50 dB | 73.5 dB | | | extracted core | psrr |
+| pm_load: phase margin, 32 ohm with 200 pF | at least 50 deg | 68.5 deg | 69.8 deg | 66.5 deg | extracted core | loop |
+| pm_cap: phase margin, 200 pF alone | at least 50 deg | 74.7 deg | 76.1 deg | 72.8 deg | extracted core | loop |
+| wake: enable edge to settled output and current | at most 200 us | 107.8 us | 133.2 us | 95.2 us | extracted core | wake |
+| power_down: supply current in OFF, bound at fast | at most 2 uA | | | 0.013 uA | extracted core | pd |
+| iq: quiescent supply current | at most 1.2 mA | 0.824 mA | | | extracted core | wake |
+| bias_startup: bias start-up | at most 20 us | 0.17 us | 0.33 us | 0.13 us | schematic (no core in the bench) | startup |
+| cmbuf_pm: buffer phase margin | at least 50 deg | 94.7 deg | 93.3 deg | 96.2 deg | schematic (no core in the bench) | cmbuf |
+| noise (stretch): output noise, 20 Hz to 20 kHz | at most 20 uVrms | 19.96 uVrms | | | extracted core | noise |
+| offset (reported): output offset, mean and 3 sigma of 30 samples | no limit | -6.7 to +6.4 mV | | | extracted core | psrr |
+| model_psrr_1k, thdn_1mw_model (stretch) | 3 dB, -70 dB | not built | | | | model |
+| sequencer_bench, sequencer_reset | 0, 0 | not built | | | | seq |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | | flow |
 
-The project adds rows of its own in `signoff/mikora.toml`:
+The project adds rows of its own in `signoff/mikora.toml`, from the same run:
 
-| Row | Limit | Typical | Worst corner | Bench |
-|---|---|---|---|---|
-| pdrv_follows_vdd: PDRV against VDD, 100 Hz to 20 kHz | at most 10% | 2.2% | 2.3%, fast | psrr |
-| shifter_dark: shifter outputs to OFF with VDDD absent | at most 1000 ns | 78 ns | 90 ns, fast | shift |
-| off_drain: current out of OUT in OFF with IN at 0 V | at most 10 nA | 6e-5 nA | 0.015 nA, fast | offdrain |
+| Row | Limit | Typical | Slow | Fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| pdrv_follows_vdd: PDRV against VDD, 100 Hz to 20 kHz | at most 10% | 3.04% | 3.08% | 3.07% | extracted core | psrr |
+| psrr_1meg: PSRR at 1 MHz | at least 41 dB | 49.2 dB | 51.2 dB | 45.8 dB | extracted core | psrr |
+| psrr_217_mismatch: PSRR at 217 Hz, worst of 30 samples | at least 70 dB | 74.9 dB | | | extracted core | psrr |
+| iq_mismatch: quiescent current, worst of 30 samples | at most 1.2 mA | 0.963 mA | | | extracted core | psrr |
+| class_ab_spread (reported): output stage's idle current, sigma over mean of 30 samples | no limit | 10.7% | | | extracted core | psrr |
+| shifter_dark: shifter outputs to OFF with VDDD absent | at most 1000 ns | 78 ns | 65 ns | 90 ns | schematic (no core in the bench) | shift |
+| off_drain: current out of OUT in OFF with IN at 0 V | at most 10 nA | 6e-5 nA | 6e-5 nA | 0.015 nA | extracted core | offdrain |
 
-At typical the pd bench's window (90 to 140 us after EN falls) still holds the tail of
-floating nodes settling by leakage. `make pd-long` runs the pd bench to 400 us with
-more windows at the three corners, outside CI. It reads 3.5 uA 10 to 20 us after the
-edge and 21 nA 210 to 240 us after it at typical, and 14 nA 40 to 50 us after it at
-fast. At slow, which no row bounds, the OFF current is still 12.9 uA 210 to 240 us
-after the edge, through the floating class-AB NMOS (see `doc/failures.md`).
+`signoff run signoff/mikora_core.toml` judges the drawn core alone (see Layout) and
+ends `SIGNOFF PASS`; its row core_pm_cap reads 74.7, 76.1 and 72.8 degrees at typical,
+slow and fast on the extraction.
 
-The wake bench also prints the peak speaker current during wake-up: 1.7 mA at
-typical and at slow and 0.6 mA at fast, against a target of 1 mA (see
-`doc/failures.md`). The func bench's THD+N over one period is -95.3 dB at typical,
--77.1 dB at slow and -87.5 dB at fast.
+The macro's three fault entries plant one slip of the technique (VBP, and so PDRV,
+taken from a diode stack on VSS) against three rows. Two catch it: pdrv_follows_vdd
+reads 43.1% at typical and 89.8% at fast, and psrr_1meg 37.4 and 31.8 dB. The entry
+on psrr_217 is a listed miss (85.40, 91.48 and 82.03 dB), because the gain ahead of
+PDRV suppresses whatever enters after X at 217 Hz (see Layout). The drawn core's
+fault, the inner Miller capacitor's top plate on X, is caught by LVS.
 
-The planted slip of the technique, a patch that takes the floating PMOS's gate (and
-so PDRV) from a diode stack on VSS, is caught by pdrv_follows_vdd (27.5% at typical,
-61% at fast) but not by psrr_217, which it moves by less than 0.03 dB; the pending
-list carries that miss with its reason.
+The same run prints more figures that no row bounds. The wake bench's peak speaker
+current during wake-up is 1.97, 0.97 and 0.59 mA at typical, slow and fast, against
+a target of 1 mA; typical misses it (pending). PSRR at 20 kHz reads 77.9, 79.5 and
+75.3 dB and at 100 kHz 65.0, 67.5 and 62.3 dB. The func bench's THD+N over one period
+is -87.5, -77.1 and -95.5 dB at typical, slow and fast.
+
+The pd bench's window (90 to 140 us after EN falls) still holds floating nodes
+settling by leakage at typical. `make pd-long` runs the pd bench to 400 us at the
+three corners, outside CI, on the schematic; its figures are in the note Runs outside
+CI, section Power-down over 240 us. At slow, which no row bounds, the OFF current is
+still 12.9 uA 210 to 240 us after the edge, through the floating class-AB NMOS (the
+pending list, off_current_cold).
 
 ## Layout
 
@@ -143,9 +160,9 @@ tracks cross other nets' spine columns.
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
-| LVS, Magic and netgen | 77 devices and 14 ports match |
-| Area | 64,861 um2 (267.9 x 242.1 um) |
-| Wiring capacitance | 3934 fF |
+| LVS, Magic and netgen | 76 devices and 14 ports match |
+| Area | 64,236 um2 (265.3 x 242.1 um) |
+| Wiring capacitance | 3921 fF |
 | core_pm_cap, coreloop bench | 74.7, 76.1 and 72.8 deg at typical, slow and fast (at least 50) |
 | Planted fault | the inner Miller capacitor's top plate on X, caught by LVS |
 
@@ -159,7 +176,9 @@ class_ab_spread reports).
 
 The figures below come from `signoff sim signoff/mikora.toml BENCH --corner typical
 --samples 0`, with `--schematic` for the schematic, the two runs of a bench side by
-side on this machine beside other jobs:
+side on this machine beside other jobs, on the commit before the driver's sink bias
+became live in BIAS. That change acts only while the bias runs with the stages off,
+and the sign-off run of Results gives the same extracted figures in RUN:
 
 | Figure | Schematic | Extracted core | Bench |
 |---|---|---|---|
@@ -178,18 +197,17 @@ The thd run keeps its number of accepted time points (116,027 on the schematic,
 slow and fast the extracted core reads psrr_217 91.48 and 81.99 dB, PSRR at 20 kHz
 79.5 and 75.3 dB, PSRR at 100 kHz 67.5 and 62.3 dB, psrr_1meg 51.2 and 45.8 dB,
 pdrv_follows_vdd 3.08% and 3.07%, pm_load 69.84 and 66.47 deg and pm_cap 76.14 and
-72.83 deg. At typical, wake reads 107.8 us to settle, 0.824 mA of quiescent current
-and 1.91 mA of peak speaker current (92,344 time points in 425 s), and noise
-19.96 uVrms.
+72.83 deg. At typical, noise reads 19.96 uVrms.
 
 PSRR at 1 MHz was 61.2, 54.5 and 52.6 dB on the drawing with only X and RG guarded,
 more than the schematic's 50.1, 57.9 and 46.3 dB at typical, slow and fast. That
 margin came from the strays of the input mirror's gate, which cancelled part of the
-driver stack's path there. With them gone, psrr_1meg at fast is 0.8 dB above its row.
+driver stack's path there. With them gone, psrr_1meg at fast is 45.8 dB, 4.8 dB above its row.
 The guard on the driver's mirror added 0.4 to 1.0 dB at 1 MHz. What is left at fast
 comes mostly from the devices, and the largest strays are in.A to the substrate
-(6.9 fF) and drv.D to VSS (6.2 fF), which the guards do not reach. The peak speaker
-current during wake-up rose from 1.75 to 1.91 mA at typical.
+(6.9 fF) and drv.D to VSS (6.2 fF), which the guards do not reach. With the guards
+the peak speaker current during wake-up at typical rose from 1.75 to 1.91 mA (wake
+bench, before the sink bias was made live in BIAS); the sign-off run reads 1.97 mA.
 
 The planted slip of the technique lands in the schematic and in the drawing alike.
 On the extraction it leaves psrr_217 within 0.05 dB, and fails pdrv_follows_vdd
@@ -248,52 +266,65 @@ make test
 `make records` runs the benches that CI leaves out (each block's bench at the
 crossings of the corners, both supply orders, a wake-up after the DAC slept, supply
 ramps and a longer power-down) through `signoff sim`, and writes their tables into
-`doc/crossings.md`. Each of them also has a target of its own, listed there. The
+the note Runs outside CI. Each of them also has a target of its own, listed there. The
 supply-order, rail and long power-down benches read device currents by name, which
 the extracted core does not keep, so their records run with `--schematic`.
 
 `signoff` is a required tool: it runs every bench at every corner and holds each
 figure to the specification. `.ci/run` ends with `signoff run signoff/mikora.toml`
-and prints `signoff/pending`, the list of everything not met or not built yet.
+and on `signoff/mikora_core.toml`, lists the core's netlist in every run of the
+macro, and prints `signoff/pending`, the list of everything not met or not built yet.
 Nothing is signed off unless the last line of `signoff run` reads `SIGNOFF PASS`.
-Today it reads `SIGNOFF OPEN`: every row on transistors is met, and the rows of the
-model, the sequencer's own bench and the OpenROAD flow wait for those parts.
+Today it reads `SIGNOFF OPEN` on the macro: every row on transistors is met on the
+extracted core, the rows of the model, the sequencer's own bench and the OpenROAD
+flow wait for those parts, and the slip's entry on psrr_217 is a listed miss. On the
+drawn core it reads `SIGNOFF PASS`.
 
-`signoff run` leaves out a bench that no row reads, so three make targets run such
-benches through `signoff sim` at typical, slow and fast, outside CI:
+`signoff run` leaves out a bench that no row reads, so these make targets run such
+benches through `signoff sim`, outside CI:
 
 | Target | Bench | Wall time, two runs at a time | Results in |
 |---|---|---|---|
 | `make paths` | supply transfer from each block's pin to the load | 30 s | Supply paths to the load |
 | `make dcpeak` | 25 mA DC peaks on 3.0 V: headroom, crossover current, loop margins | 2 min | Output peaks and low levels |
 | `make thd-levels` | thd at 1 mW and 0.1 mW on 3.0 V, six runs | 11 min | Output peaks and low levels |
+| `make thd-hot` | thd at 10 mW at ss, 85 C, 3.0 V, one run | 7 min | Output peaks and low levels |
 
 ## Simulation cost
 
-Wall time of one run of each bench at typical on the schematic, one ngspice thread
-each, on this machine; pd runs at fast, its only corner. On the extracted core psrr,
-loop and thd took two to three times as long as on the schematic in runs made side
-by side (see Layout), and the CI time below has not been measured again since the
-core was drawn. A 1 MHz supply edge costs 26 to 35
-accepted time points in thd and 52 to 70 in func, where the d_cosim instance makes
-ngspice lower its truncation tolerance.
+One run of `signoff run signoff/mikora.toml` (the run of Results) ran every bench at
+its corners, eight ngspice runs at a time, one thread each, on this machine: 8 cores
+of an AMD EPYC with 23 GiB. It took 18.3 minutes wall and 110 CPU-minutes, with the
+30 mismatch samples of psrr and the three planted faults. The table gives each run's
+wall time (from the first to the last file of its run folder, so with seven other
+runs beside it) and ngspice's data rows summed over the bench's analyses (its
+`No. of Data Rows`). In a transient that stores from its start these are the
+accepted time points, the figure that compares between machines: the same bench has
+taken ten times as long on another machine. psrr, loop, noise and wake first settle
+their circuit from rest for 50 us and store only the last 0.5 us of it, so the
+points of that settling are not counted. Each bench simulates the extracted core,
+but startup, cmbuf and shift, which hold no part of it.
 
-| Bench | Analysis | Time |
-|---|---|---|
-| func | transient from rest through the sequencer, 1.2 ms | 86 s |
-| thd | transient from rest in RUN, 2.16 ms | 73 s |
-| wake | operating point of RUN, then 400 us from rest through the sequencer | 44 s |
-| pd | 300 us from rest, wake-up then EN low, at fast | 34 s |
-| loop | ten AC runs and two 12 us steps | 18 s |
-| shift | 120 us of the sequencer and the level shifters | 4.1 s |
-| psrr | operating point and AC | 3.4 s |
-| noise | operating point and .noise | 2.9 s |
-| offdrain | 30 us in OFF | 2.0 s |
-| cmbuf | operating points and AC | 1.6 s |
-| startup | operating point and 30 us | 1.3 s |
+| Bench | Analysis | Data rows, typical / slow / fast | Seconds, typical / slow / fast |
+|---|---|---|---|
+| func | transient from rest through the sequencer, 1.2 ms | 138,697 / 141,856 / 132,337 | 648 / 670 / 651 |
+| thd | transient from rest through the enables, 2.16 ms, on 3.0 V | 116,460 / 122,497 / 115,686 | 559 / 597 / 531 |
+| wake | operating point of RUN, then 400 us from rest through the sequencer | 92,447 / 90,301 / 89,379 | 480 / 478 / 493 |
+| pd | 300 us from rest, wake-up then EN low, at fast | 67,649 (fast) | 327 (fast) |
+| loop | ten AC runs and two 12 us steps | 15,453 / 15,455 / 15,391 | 93 / 99 / 112 |
+| psrr | operating point and AC to 10 MHz (and 30 samples at typical) | 153 / 153 / 153 | 24 / 27 / 21 |
+| noise | operating point and .noise, at typical | 114 | 22 |
+| shift | 120 us of the sequencer and the level shifters | 14,619 / 14,610 / 14,631 | 12 / 15 / 12 |
+| offdrain | 30 us in OFF | 504 / 520 / 491 | 4 / 4 / 3 |
+| startup | operating point and 30 us | 3,062 / 3,057 / 3,061 | 1 / 1 / 1 |
+| cmbuf | operating points and AC | 446 / 446 / 446 | 1 / 1 / 1 |
 
-`.ci/run` on a clean clone, with `signoff run signoff/mikora.toml` (30 mismatch samples
-of psrr and the two planted faults), took 7.5 minutes on 8 cores.
+A 1 MHz supply edge costs 26 to 35 accepted time points in thd and 52 to 70 in func,
+where the d_cosim instance makes ngspice lower its truncation tolerance (counted on
+the schematic). On the schematic, in runs side by side, thd kept its count of points
+and took half the time (see Layout).
+
+`.ci/run` on a clean clone beside the project, with an empty HOME: @CITIME@.
 
 ## Ports
 

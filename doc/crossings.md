@@ -23,8 +23,12 @@ operating points by name, which the extraction does not keep.
 Each run leaves its log in build/records/RECORD/RUN.log, which begins with the
 command, and its decks and ngspice logs in the folder of the same name. The tables
 between the marker comments are written by benches/record_tables.py from those logs
-whenever a target runs. The text around them is written by hand from the runs of the
-commit that carries it.
+whenever a target runs. The text around them is written by hand from those runs.
+The records of the crossings, the supply orders, the supply ramps and the longer
+power-down were made on the commit before the driver's sink bias (VBN) lost its switch
+to VSS. That change acts only while the bias is off or runs with the stages off:
+there VBN now sits on its diode instead of the switch. The record of the wake-up after
+the DAC slept was made again after it.
 
 ## Crossings
 
@@ -196,25 +200,25 @@ Commands:
 
 | Run | Coupling capacitor before EN (V) | INN before EN (V) | Peak speaker current after EN (mA) | Wake-up (us) | Quiescent current (mA) | Final OUT (V) |
 |---|---|---|---|---|---|---|
-| wake typical | not printed | not printed | 1.41 | 102 | 0.824 | 1.4999 |
-| wake slow | not printed | not printed | 1.74 | 126 | 0.589 | 1.5 |
-| wake fast | not printed | not printed | 0.565 | 90.1 | 1.13 | 1.4998 |
-| wake_asleep typical | 1.4999 | 1.536 | 1.4 | 102 | 0.824 | 1.4999 |
-| wake_asleep slow | 1.4999 | 1.538 | 1.74 | 126 | 0.589 | 1.5 |
-| wake_asleep fast | 1.4999 | 1.533 | 0.57 | 89.9 | 1.13 | 1.4998 |
+| wake typical | not printed | not printed | 1.97 | 108 | 0.824 | 1.4999 |
+| wake slow | not printed | not printed | 0.967 | 133 | 0.588 | 1.5 |
+| wake fast | not printed | not printed | 0.593 | 95.2 | 1.13 | 1.4998 |
+| wake_asleep typical | 1.4999 | 1.535 | 1.93 | 108 | 0.824 | 1.4999 |
+| wake_asleep slow | 1.4999 | 1.537 | 1.08 | 133 | 0.588 | 1.5 |
+| wake_asleep fast | 1.4999 | 1.53 | 0.595 | 95 | 1.13 | 1.4998 |
 
 | Figure | offdrain typical | offdrain slow | offdrain fast |
 |---|---|---|---|
-| Current from OUT in OFF with IN at 0 V (nA) | 5.60e-05 | 5.89e-05 | 0.0149 |
+| Current from OUT in OFF with IN at 0 V (nA) | 5.60e-05 | 5.87e-05 | 0.0149 |
 <!-- end wake_dac_asleep -->
 
 - The feedback switches hold the capacitor while the DAC sleeps: it reads 1.4999 V
   before EN at every corner. INN, cut from both resistors, stays at 1.53 to 1.54 V.
-- The wake-up is that of the ordinary bench. The peak speaker current is 1.40, 1.74
-  and 0.57 mA at typical, slow and fast against 1.41, 1.74 and 0.57 mA, and the output
-  settles 102, 126 and 90 us after EN against 102, 126 and 90 us. Both benches miss
-  the 1 mA target of the peak current at typical and slow (Design failures, section
-  Open).
+- The wake-up is that of the ordinary bench, both on the extracted core. The peak
+  speaker current is 1.93, 1.08 and 0.60 mA at typical, slow and fast against 1.97,
+  0.97 and 0.59 mA, and the output settles 108, 133 and 95 us after EN against 108,
+  133 and 95 us. Both benches miss the 1 mA target of the peak current at typical,
+  and wake_asleep misses it by 0.08 mA at slow (Design failures, section Open).
 - The run holds the DAC at 0 V for 40 us only. Over a longer OFF the capacitor loses
   what offdrain measures: 0.015 nA at fast takes 0.24 mV from 220 uF in an hour, and
   at typical and slow the loss is under 1 uV.

@@ -6,9 +6,10 @@ of the benches named, unless a note says otherwise.
 ## Outer Miller capacitor around a non-inverting path
 A driver with its NMOS at X driving the PDRV and NDRV cascodes directly makes X to OUT
 non-inverting, so the outer capacitor from OUT to X would have fed back positively.
-We put a VDD-referenced PMOS mirror (xmd into xmo1 to xmo4) between the NMOS at X and
-the PDRV cascode, took X from the INP side of the folded cascode, and the outer loop
-then shows one unity crossing with 67 to 77 degrees of margin in the loop bench.
+A VDD-referenced PMOS mirror (xmd into xmo1 to xmo4) now stands between the NMOS at X
+and the PDRV cascode, and X is taken from the INP side of the folded cascode. The
+outer loop then showed one unity crossing with 67 to 77 degrees of margin in the loop
+bench.
 
 ## Driver cascodes in triode
 The first driver stack used strong-inversion mirrors and cascodes. PDRV idles only
@@ -232,11 +233,14 @@ netlist) changed nothing of this and read 15.2 mA at slow and 3.0 mA at typical.
 switch on VBN is gone: VBN follows IB, which is live in BIAS, so the filter is charged
 before SETTLE. On the extracted netlist with the switch deleted, the wake deck read
 0.97 mA at slow and 1.97 mA at typical. BIAS now costs the 10 uA of VBN's diode and
-10 uA in xmpc against VBPC's switch; RUN and OFF are unchanged.
+10 uA in xmpc against VBPC's switch; RUN and OFF are unchanged. Parking RN at VSS in
+OFF on top of this (the same extracted netlist with a switch added) read 3.08 and
+4.09 mA at typical and slow, so RN still floats in OFF (section Open).
 
 ## Open
 - The peak speaker current during wake-up is still above the 1 mA target at typical
-  and slow.
+  (1.97 mA, wake bench on the extracted core), and at slow after the DAC slept
+  (1.08 mA, make wake-asleep); it comes in SETTLE, while the class-AB current ramps.
 - RN, the gate of the floating class-AB NMOS, floats in OFF, and the RUN state or a
   power-up leaves it high enough for that NMOS to conduct between the parked PDRV and
   NDRV. At slow the OFF current is still 12.9 uA 210 to 240 us after EN falls and

@@ -97,7 +97,8 @@ What the peaks show:
   cascode 14 mV at the source peak, and the PDRV cascode 148 mV at the sink peak. At
   idle the PDRV cascode keeps 56 mV at fast. The device that reaches triode belongs to
   the side that is turning off, or drives the load with the loop's whole gain behind
-  it, and THD at 10 mW on 3.0 V stays below -75 dB at fast and at ss and 85 C.
+  it, and THD at 10 mW on 3.0 V stays below -75 dB at fast and at ss and 85 C
+  (below).
 - The input tail keeps 186 mV or more at every case and corner.
 - PDRV stays at or above 1.256 V at the source peak and NDRV at or below 1.539 V at
   the sink peak, inside the driver stack's budget of 1.0 V from each rail.
@@ -131,9 +132,18 @@ The mark is 10 dB below 0.1%, that is -70 dB.
 
 Every run meets the mark, by 15.9 dB or more. The worst THD is at slow at both
 levels. At 0.1 mW the harmonics are 2 to 4 uV at the load, close to ngspice's voltage
-tolerance (vntol, 1 uV), and we have not checked the solver's floor at that level.
+tolerance (vntol, 1 uV), and the solver's floor at that level was not checked.
 
 Wall times are from one run each on this machine (8 cores, AMD EPYC) with two runs at
 a time, and include `signoff sim`'s set-up and the THD script. They can differ tenfold
 between machines, so the accepted time points are the figure to compare. The 1 MHz
 supply edges, not the tone, set the cost.
+
+## THD at 10 mW at ss, 85 C, 3.0 V
+
+`make thd-hot` runs the thd bench once at ss, 85 C, 3.0 V, the crossing where the
+output PMOS has the least drive: `signoff sim signoff/mikora.toml thd --corner slow
+--at temp=85 --at vdd=3.0`, on the extracted core. It reads THD -75.2 dB and THD+N
+-75.0 dB at 10 mW (114,808 accepted time points, 414 s beside four other runs),
+against -60 dB for the row thd_10mw, which CI judges at typical, slow and fast on
+3.0 V: -79.1, -76.9 and -82.6 dB there (fast is ff, 85 C).
