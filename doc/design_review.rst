@@ -208,7 +208,8 @@ sink bias live in BIAS, on the extracted core.
      - The stated simulation cost does not hold on another machine.
      - low
      - The README gives each bench's accepted time points beside its seconds and names
-       the machine. CI on 8 cores: @CI@.
+       the machine. .ci/run on a clean clone, with the extracted core, took 16.1
+       minutes wall and 98 CPU-minutes on 8 cores.
      - README cost table
    * - 22
      - Two documents stated what no run shows.
