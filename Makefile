@@ -61,31 +61,35 @@ THD_LEVELS := 1m 100u
 THD_RUNS := $(foreach level,$(THD_LEVELS),$(foreach corner,typical slow fast,thd-$(level)-$(corner)))
 THD_DIR := build/thd-levels
 
-thd-levels: $(VENV)/done layout
-	$(MAKE) -j 2 $(THD_RUNS)
-	@for run in $(THD_RUNS); do \
+# $(1) run, $(2) signoff sim arguments: one timed thd run in a folder of its own
+define thd_timed
+	@mkdir -p $(THD_DIR)
+	/usr/bin/time -f %e -o $(THD_DIR)/$(1).seconds signoff sim signoff/mikora.toml thd $(2) \
+	  --out $(THD_DIR)/$(1) > $(THD_DIR)/$(1).log 2>&1 || { cat $(THD_DIR)/$(1).log; exit 1; }
+endef
+
+# $(1) runs: THD, THD+N, accepted time points and wall time of each
+define thd_report
+	@for run in $(1); do \
 	  echo "$$run: $$(grep -ho 'thd_db=[^,]*, thdn_db=[^ ,]*' $(THD_DIR)/$$run.log)" \
 	    "rows=$$(grep -h 'No. of Data Rows' $(THD_DIR)/$$run/spec/thd/*/run.log | awk '{print $$NF}')" \
 	    "seconds=$$(cat $(THD_DIR)/$$run.seconds)"; \
 	done
+endef
+
+thd-levels: $(VENV)/done layout
+	$(MAKE) -j 2 $(THD_RUNS)
+	$(call thd_report,$(THD_RUNS))
 
 .PHONY: $(THD_RUNS)
 $(THD_RUNS): thd-%:
-	@mkdir -p $(THD_DIR)
-	/usr/bin/time -f %e -o $(THD_DIR)/$@.seconds signoff sim signoff/mikora.toml thd \
-	  --corner $(word 2,$(subst -, ,$*)) --at vdd=3.0 --at level=$(word 1,$(subst -, ,$*)) \
-	  --out $(THD_DIR)/$@ > $(THD_DIR)/$@.log 2>&1 || { cat $(THD_DIR)/$@.log; exit 1; }
+	$(call thd_timed,$@,--corner $(word 2,$(subst -, ,$*)) --at vdd=3.0 --at level=$(word 1,$(subst -, ,$*)))
 
 # THD AT 10 MW AT SS, 85 C, 3.0 V
 # The crossing where the output PMOS has the least drive; CI runs thd at the three corners.
 thd-hot: $(VENV)/done layout
-	@mkdir -p $(THD_DIR)
-	/usr/bin/time -f %e -o $(THD_DIR)/thd-hot.seconds signoff sim signoff/mikora.toml thd \
-	  --corner slow --at temp=85 --at vdd=3.0 --out $(THD_DIR)/thd-hot > $(THD_DIR)/thd-hot.log 2>&1 \
-	  || { cat $(THD_DIR)/thd-hot.log; exit 1; }
-	@echo "thd-hot: $$(grep -ho 'thd_db=[^,]*, thdn_db=[^ ,]*' $(THD_DIR)/thd-hot.log)" \
-	  "rows=$$(grep -h 'No. of Data Rows' $(THD_DIR)/thd-hot/spec/thd/*/run.log | awk '{print $$NF}')" \
-	  "seconds=$$(cat $(THD_DIR)/thd-hot.seconds)"
+	$(call thd_timed,thd-hot,--corner slow --at temp=85 --at vdd=3.0)
+	$(call thd_report,thd-hot)
 
 clean:
 	rm -rf build
