@@ -7,13 +7,17 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: rtl test layout picture typical signoff paths dcpeak thd-levels thd-hot clean
+.PHONY: rtl seq test layout picture typical signoff paths dcpeak thd-levels thd-hot clean
 
 rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# The testbench and the reset test compile the RTL themselves in their run folder.
+seq:
+	signoff sim signoff/mikora.toml seq --corner typical --samples 0
 
 # PYTHON FOR THE MEASUREMENT CODE
 $(VENV)/done:
