@@ -52,7 +52,7 @@ row runs every corner at 3.0 V.
 | noise (stretch): output noise, 20 Hz to 20 kHz | at most 20 uVrms | 19.96 uVrms | | | extracted core | noise |
 | offset (reported): output offset, mean and 3 sigma of 30 samples | no limit | -6.7 to +6.4 mV | | | extracted core | psrr |
 | model_psrr_1k, thdn_1mw_model (stretch) | 3 dB, -70 dB | not built | | | | model |
-| sequencer_bench, sequencer_reset | 0, 0 | not built | | | | seq |
+| sequencer_bench, sequencer_reset | 0, 0 | see Sequencer | | | | seq |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | | flow |
 
 The project adds rows of its own in `signoff/mikora.toml`, from the same run:
@@ -71,7 +71,7 @@ The project adds rows of its own in `signoff/mikora.toml`, from the same run:
 ends `SIGNOFF PASS`; its row core_pm_cap reads 74.7, 76.1 and 72.8 degrees at typical,
 slow and fast on the extraction.
 
-The macro's three fault entries plant one slip of the technique (VBP, and so PDRV,
+Three of the macro's fault entries plant one slip of the technique (VBP, and so PDRV,
 taken from a diode stack on VSS) against three rows. Two catch it: pdrv_follows_vdd
 reads 43.1% at typical and 89.8% at fast, and psrr_1meg 37.4 and 31.8 dB. The entry
 on psrr_217 is a listed miss (85.40, 91.48 and 82.03 dB), because the gain ahead of
@@ -248,6 +248,57 @@ A deliberate capacitor from VDD to in.F1, of the order of 20 fF by the share tha
 stack's path as that coupling once did by accident. It would be a change to the
 circuit, and it would hold only as well as the two paths track over the corners.
 
+## Sequencer
+
+rtl/sequencer.sv wakes the macro in four states. EN low or RST_N low returns it to
+OFF at once, and the release passes through a two-stage synchroniser.
+
+| State | bias_en | amp_en | clamp | READY | Leaves after |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 1 | 0 | 2 clock edges with EN and RST_N high |
+| BIAS | 1 | 0 | 1 | 0 | 32 cycles |
+| SETTLE | 1 | 1 | 1 | 0 | 64 cycles |
+| RUN | 1 | 1 | 0 | 1 | EN or RST_N low |
+
+The bench seq runs two Icarus testbenches on the RTL of the copy it starts in, so a
+planted fault reaches it. `make seq` runs it through `signoff sim`.
+
+- benches/sequencer_tb.sv drives the RTL beside benches/sequencer_reference.sv, a
+  model that counts clock edges since EN and RST_N both went high and decodes the
+  outputs from that count. A second pair runs on the same inputs with short counts
+  (3 synchroniser stages, BIAS 5, SETTLE 3), where BIAS is the longer count.
+- 800 episodes from a fixed seed each wake the sequencer and disturb it in one
+  state: EN low, a pulse on RST_N, EN low and high again, or a stopped clock during
+  which EN may fall and rise. Inputs never change within 20 ns of a clock edge.
+- Every output is compared 1 ns after and 1 ns before each rising edge, and just
+  before and after each input change. `failures` counts the cycles with any
+  difference.
+- The testbench stops with an error, and prints no `failures`, if a state (OFF, the
+  synchroniser, BIAS, SETTLE, RUN) was never reached or never saw EN fall, or if one
+  kind of disturbance never ran.
+- benches/sequencer_reset_tb.sv starts three copies with every flop unknown and no
+  clock edge. It resets them through RST_N with EN unknown, through EN, and through
+  RST_N with the clock stopped, then wakes them to RUN and resets them again with the
+  clock stopped. `unknown_outputs` counts X or Z on any output over 303 checks.
+
+Note that Icarus takes an unknown `if` or `case` condition as false, so a flop left
+out of the reset can still give known outputs. With the reset of the phase or of the
+counter removed, the reset test reads 0 while the testbench fails on 55,512 and
+12,128 cycles.
+
+From `signoff sim signoff/mikora.toml seq --corner typical --samples 0`:
+
+| Figure | Value |
+|---|---|
+| cycles compared | 64,747 |
+| failures (sequencer_bench) | 0 |
+| unknown_outputs (sequencer_reset) | 0 |
+| failures with the fault bias_cycle_late | 2,701 |
+
+The planted fault bias_cycle_late ends BIAS when its counter reaches 32 instead of 31,
+so every later output comes one cycle late. Its figure in the table is the one that
+signoff's faults check read on a copy with the patch applied.
+
 ## Set-up
 
 Two commands set up a fresh machine and run the work. The first runs the
@@ -351,7 +402,7 @@ with the DAC asleep at 0 V.
 |---|---|
 | circuits/ | one block a file; core.spice and mikora.spice are the levels above |
 | rtl/ | sequencer.sv |
-| benches/ | ngspice decks, the sequencer's d_cosim wrapper, run_decks.py for two-deck benches |
+| benches/ | ngspice decks, the sequencer's d_cosim wrapper, its Icarus testbenches and reference model, run_decks.py for two-deck benches |
 | measure/ | THD, PSRR, settling, ringing and loop-margin code for the benches' scripts |
 | layout/ | core.py, which draws the core, and picture.py, which draws doc/core_layout.png |
 | tests/ | pytest of the measurement code; tests/faults holds planted faults |
