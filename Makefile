@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: rtl test layout picture typical signoff paths dcpeak thd-levels thd-hot clean
+.PHONY: rtl test layout picture typical flow signoff paths dcpeak thd-levels thd-hot clean
 
 rtl: build/rtl/sequencer.vvp
 
@@ -41,6 +41,10 @@ picture: build/layout/core.gds
 # WHOLE CIRCUIT AT TYPICAL
 typical: $(VENV)/done rtl layout
 	signoff sim signoff/mikora.toml func --corner typical
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow: $(VENV)/done
+	signoff sim signoff/mikora.toml flow
 
 signoff: $(VENV)/done rtl layout
 	signoff run signoff/mikora.toml

@@ -53,7 +53,7 @@ row runs every corner at 3.0 V.
 | offset (reported): output offset, mean and 3 sigma of 30 samples | no limit | -6.7 to +6.4 mV | | | extracted core | psrr |
 | model_psrr_1k, thdn_1mw_model (stretch) | 3 dB, -70 dB | not built | | | | model |
 | sequencer_bench, sequencer_reset | 0, 0 | not built | | | | seq |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | | flow |
+| flow_route, flow_setup, flow_hold: the routed sequencer, worst of the flow's slow and fast corners | 0, 0 ns, 0 ns | 0, 698.89 ns, 0.094 ns | | | routed sequencer, `signoff sim` (see Sequencer flow) | flow |
 
 The project adds rows of its own in `signoff/mikora.toml`, from the same run:
 
@@ -248,6 +248,46 @@ A deliberate capacitor from VDD to in.F1, of the order of 20 fF by the share tha
 stack's path as that coupling once did by accident. It would be a change to the
 circuit, and it would hold only as well as the two paths track over the corners.
 
+## Sequencer flow
+
+The sequencer is taken through the stock OpenROAD flow (OpenROAD-flow-scripts on the
+ihp-sg13g2 platform) by `flow/run.sh WORK_FOLDER`, which needs `$FLOW_HOME` to name
+the flow folder of OpenROAD-flow-scripts and writes nothing outside the work folder.
+The bench flow runs it once, with no analog corner, and `make flow` runs that bench
+through `signoff sim`. Yosys reads the RTL with read_slang. The flow times and repairs
+the block against the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+standard-cell Liberty together.
+
+The constraints are in flow/sequencer.sdc:
+
+- CLK at 1 MHz with 0.1 ns of uncertainty, and 5% early and late derates.
+- EN and RST_N come from the MCU's logic through a buf_2 and arrive 0 to 300 ns after
+  the clock edge. They only clear the reset synchroniser, so they have no removal
+  check.
+- Every output leaves 300 ns to the level shifters or the MCU and drives 20 fF.
+
+measure/flow_report.py reads the figures. route_violations is the sum of detailed
+routing's DRC errors and the nets that break the antenna rule (the route step's
+metrics). The slacks come from a report of each corner's worst setup and hold slack,
+which flow/corner_slack.tcl writes at the end of the flow. Setup slack includes
+recovery and hold slack includes removal.
+
+One run of `signoff sim signoff/mikora.toml flow --corner typical --samples 0` on this
+machine gave:
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow and fast | 698.89 and 699.49 ns |
+| Worst hold slack, slow and fast | 0.382 and 0.094 ns |
+| Routing violations (DRC and antenna) | 0 |
+| Cells without fill | 63 (14 flip-flops, 9 buffers added by repair, 3 clock buffers) |
+| Core and die | 100.32 x 102.06 um (27 rows) and 140.64 x 144.90 um |
+| Wall time, CPU time and peak memory (3 cores) | 46 s, 59 s and 0.6 GB |
+
+Two runs gave the same slack report. The flow leaves pictures of the routed block in
+the work folder, under reports/ihp-sg13g2/sequencer/base (final_all.webp.png and
+others). They are not committed.
+
 ## Set-up
 
 Two commands set up a fresh machine and run the work. The first runs the
@@ -276,8 +316,8 @@ and on `signoff/mikora_core.toml`, lists the core's netlist in every run of the
 macro, and prints `signoff/pending`, the list of everything not met or not built yet.
 Nothing is signed off unless the last line of `signoff run` reads `SIGNOFF PASS`.
 Today it reads `SIGNOFF OPEN` on the macro: every row on transistors is met on the
-extracted core, the rows of the model, the sequencer's own bench and the OpenROAD
-flow wait for those parts, and the slip's entry on psrr_217 is a listed miss. On the
+extracted core, the rows of the model and the sequencer's own bench wait for those
+parts, and the slip's entry on psrr_217 is a listed miss. On the
 drawn core it reads `SIGNOFF PASS`.
 
 `signoff run` leaves out a bench that no row reads, so these make targets run such
@@ -351,6 +391,7 @@ with the DAC asleep at 0 V.
 |---|---|
 | circuits/ | one block a file; core.spice and mikora.spice are the levels above |
 | rtl/ | sequencer.sv |
+| flow/ | the sequencer's OpenROAD configuration, SDC and run script |
 | benches/ | ngspice decks, the sequencer's d_cosim wrapper, run_decks.py for two-deck benches |
 | measure/ | THD, PSRR, settling, ringing and loop-margin code for the benches' scripts |
 | layout/ | core.py, which draws the core, and picture.py, which draws doc/core_layout.png |
