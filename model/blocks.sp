@@ -3,6 +3,7 @@ loop gain, supply transfers and output DC transfer of the amplifier in RUN, for 
 .include ../circuits/mikora.spice
 .include ../benches/board.inc
 .param vdd=3.3 vddd=1.2
+.csparam vdd={vdd}
 
 * SUPPLIES
 * The input stage, the blocks after X (bias, driver stack and output stage) and the rest
@@ -90,11 +91,13 @@ if idle
   end
 
   * OUTPUT STAGE'S DC TRANSFER
-  * 32 ohm to mid-rail carries the DC output current; IN swings both ways from idle.
+  * 32 ohm to mid-rail carries the DC output current; IN swings both ways from idle,
+  * far enough to clip OUT at both rails on every supply.
   alter rdc = 32
   dc vdac 1.5 3.3 5m
   wrdata model_dc_sink.txt v(out) i(vout_pin)
-  dc vdac 0 1.5 5m
+  let bottom = 2.4 - vdd
+  dc vdac $&bottom 1.5 5m
   wrdata model_dc_source.txt v(out) i(vout_pin)
 
 end
