@@ -7,8 +7,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: rtl seq test layout picture typical flow signoff paths dcpeak thd-levels thd-hot clean
+.PHONY: rtl seq test typical layout picture model flow sweeps datasheet signoff paths dcpeak thd-levels thd-hot clean
 
+# SEQUENCER
 rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
@@ -19,14 +20,18 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 seq:
 	signoff sim signoff/mikora.toml seq --corner typical --samples 0
 
-# PYTHON FOR THE MEASUREMENT CODE
+# PYTHON FOR THE MEASUREMENT CODE AND THE PLOTS
 $(VENV)/done:
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest matplotlib
 	touch $@
 
 test: $(VENV)/done rtl
 	$(PYTHON) -m pytest -q tests
+
+# WHOLE CIRCUIT AT TYPICAL
+typical: $(VENV)/done rtl layout
+	signoff sim signoff/mikora.toml func --corner typical
 
 # DRAWN CORE
 # KLayout's Python draws it with the kit's PCells.
@@ -42,67 +47,52 @@ build/layout/core.gds: layout/core.py
 picture: build/layout/core.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
 
-# WHOLE CIRCUIT AT TYPICAL
-typical: $(VENV)/done rtl layout
-	signoff sim signoff/mikora.toml func --corner typical
+# MODEL
+# The model bench compiles its own copy in each run folder, so a planted fault reaches it.
+model: build/model/mikora.osdi $(VENV)/done layout
+	signoff sim signoff/mikora.toml model --corner typical,slow,fast --samples 0 -j 3
+
+build/model/mikora.osdi: model/mikora.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # SEQUENCER THROUGH THE STOCK FLOW
 flow: $(VENV)/done
 	signoff sim signoff/mikora.toml flow
 
-signoff: $(VENV)/done rtl layout
-	signoff run signoff/mikora.toml
+# SWEEPS
+# The model's sweeps at each corner, the THD ones on 3.0 V as the thd row, with transistor
+# points from the thd bench: 0.1 and 20 mW at 1 kHz, and 10 mW at 1 and 5 kHz. The model's
+# PSRR run also writes the psrr deck's whole curve and the loop gain into both loads.
+# model/sweep_tables.py writes doc/sweeps/ from the runs and lists any that gave nothing.
+SWEEP_DIR := build/sweeps
+SWEEP_POINTS := 100u-1000 20m-1000 10m-1000 10m-5000
+SWEEP_THD := $(foreach corner,typical slow fast,$(foreach point,$(SWEEP_POINTS),sweep-$(point)-$(corner)))
+SWEEP_MODEL_THD := $(foreach corner,typical slow fast,sweep-model-thd-$(corner))
+SWEEP_MODEL_PSRR := $(foreach corner,typical slow fast,sweep-model-psrr-$(corner))
+SWEEP_MODEL := $(SWEEP_MODEL_THD) $(SWEEP_MODEL_PSRR)
+SIM_JOBS_SWEEPS := 4
 
-# BENCHES NO ROW READS
-# signoff run leaves out a bench that no row reads, so these targets run theirs at every corner.
-CORNERS := typical,slow,fast
+sweeps: build/model/mikora.osdi $(VENV)/done layout
+	rm -rf $(SWEEP_DIR)
+	-$(MAKE) --no-print-directory -k -j $(SIM_JOBS_SWEEPS) $(SWEEP_MODEL) $(SWEEP_THD)
+	$(call thd_report,$(SWEEP_THD))
+	$(PYTHON) model/sweep_tables.py $(SWEEP_DIR) doc/sweeps
 
-paths: $(VENV)/done layout
-	signoff sim signoff/mikora.toml paths --corner $(CORNERS) -j 2
+.PHONY: $(SWEEP_THD) $(SWEEP_MODEL)
+$(SWEEP_THD): THD_DIR := $(SWEEP_DIR)
+$(SWEEP_THD): sweep-%:
+	$(call thd_timed,$@,--corner $(word 3,$(subst -, ,$*)) --at vdd=3.0 --at level=$(word 1,$(subst -, ,$*)) --at tone=$(word 2,$(subst -, ,$*)))
 
-dcpeak: $(VENV)/done layout
-	signoff sim signoff/mikora.toml dcpeak --corner $(CORNERS) --at vdd=3.0 -j 2
+$(SWEEP_MODEL_THD): sweep-model-thd-%:
+	@mkdir -p $(SWEEP_DIR)
+	signoff sim signoff/mikora.toml model_thd_sweeps --corner $* --at vdd=3.0 --samples 0 --out $(SWEEP_DIR)/$@ > $(SWEEP_DIR)/$@.log 2>&1
 
-# THD AT LOW LEVELS
-# One timed signoff sim for each level and corner, two at a time, each in its own folder.
-THD_LEVELS := 1m 100u
-THD_RUNS := $(foreach level,$(THD_LEVELS),$(foreach corner,typical slow fast,thd-$(level)-$(corner)))
-THD_DIR := build/thd-levels
+$(SWEEP_MODEL_PSRR): sweep-model-psrr-%:
+	@mkdir -p $(SWEEP_DIR)
+	signoff sim signoff/mikora.toml model_psrr_sweep --corner $* --samples 0 --out $(SWEEP_DIR)/$@ > $(SWEEP_DIR)/$@.log 2>&1
 
-# $(1) run, $(2) signoff sim arguments: one timed thd run in a folder of its own
-define thd_timed
-	@mkdir -p $(THD_DIR)
-	/usr/bin/time -f %e -o $(THD_DIR)/$(1).seconds signoff sim signoff/mikora.toml thd $(2) \
-	  --out $(THD_DIR)/$(1) > $(THD_DIR)/$(1).log 2>&1 || { cat $(THD_DIR)/$(1).log; exit 1; }
-endef
-
-# $(1) runs: THD, THD+N, accepted time points and wall time of each
-define thd_report
-	@for run in $(1); do \
-	  echo "$$run: $$(grep -ho 'thd_db=[^,]*, thdn_db=[^ ,]*' $(THD_DIR)/$$run.log)" \
-	    "rows=$$(grep -h 'No. of Data Rows' $(THD_DIR)/$$run/spec/thd/*/run.log | awk '{print $$NF}')" \
-	    "seconds=$$(cat $(THD_DIR)/$$run.seconds)"; \
-	done
-endef
-
-thd-levels: $(VENV)/done layout
-	$(MAKE) -j 2 $(THD_RUNS)
-	$(call thd_report,$(THD_RUNS))
-
-.PHONY: $(THD_RUNS)
-$(THD_RUNS): thd-%:
-	$(call thd_timed,$@,--corner $(word 2,$(subst -, ,$*)) --at vdd=3.0 --at level=$(word 1,$(subst -, ,$*)))
-
-# THD AT 10 MW AT SS, 85 C, 3.0 V
-# The crossing where the output PMOS has the least drive; CI runs thd at the three corners.
-thd-hot: $(VENV)/done layout
-	$(call thd_timed,thd-hot,--corner slow --at temp=85 --at vdd=3.0)
-	$(call thd_report,thd-hot)
-
-clean:
-	rm -rf build
-
-# RECORDS OUTSIDE CI
+# CROSSINGS AND RECORDS OUTSIDE CI
 # No row reads these benches and the passive corners live only in a scratch copy,
 # so signoff run leaves all of them out. Each run leaves build/records/RECORD/RUN.log,
 # which begins with its command, and benches/record_tables.py writes the tables of
@@ -181,3 +171,66 @@ records: $(VENV)/done rtl layout
 	rm -rf $(RECORDS)
 	$(MAKE) --no-print-directory -j$(SIM_JOBS) $(foreach record,crossings supply_order wake_dac_asleep rail pd_long,$(RECORD_LOGS_$(record)))
 	$(PYTHON) benches/record_tables.py doc/crossings.md crossings supply_order wake_dac_asleep rail pd_long
+
+# BENCHES NO ROW READS
+# signoff run leaves out a bench that no row reads, so these targets run theirs at every corner.
+CORNERS := typical,slow,fast
+
+paths: $(VENV)/done layout
+	signoff sim signoff/mikora.toml paths --corner $(CORNERS) -j 2
+
+dcpeak: $(VENV)/done layout
+	signoff sim signoff/mikora.toml dcpeak --corner $(CORNERS) --at vdd=3.0 -j 2
+
+# THD AT LOW LEVELS
+# One timed signoff sim for each level and corner, two at a time, each in its own folder.
+THD_LEVELS := 1m 100u
+THD_RUNS := $(foreach level,$(THD_LEVELS),$(foreach corner,typical slow fast,thd-$(level)-$(corner)))
+THD_DIR := build/thd-levels
+
+# $(1) run, $(2) signoff sim arguments: one timed thd run in a folder of its own
+define thd_timed
+	@mkdir -p $(THD_DIR)
+	/usr/bin/time -f %e -o $(THD_DIR)/$(1).seconds signoff sim signoff/mikora.toml thd $(2) \
+	  --out $(THD_DIR)/$(1) > $(THD_DIR)/$(1).log 2>&1 || { cat $(THD_DIR)/$(1).log; exit 1; }
+endef
+
+# $(1) runs: THD, THD+N, accepted time points and wall time of each
+define thd_report
+	@for run in $(1); do \
+	  echo "$$run: $$(grep -ho 'thd_db=[^,]*, thdn_db=[^ ,]*' $(THD_DIR)/$$run.log)" \
+	    "rows=$$(grep -h 'No. of Data Rows' $(THD_DIR)/$$run/spec/thd/*/run.log | awk '{print $$NF}')" \
+	    "seconds=$$(cat $(THD_DIR)/$$run.seconds)"; \
+	done
+endef
+
+thd-levels: $(VENV)/done layout
+	$(MAKE) -j 2 $(THD_RUNS)
+	$(call thd_report,$(THD_RUNS))
+
+.PHONY: $(THD_RUNS)
+$(THD_RUNS): thd-%:
+	$(call thd_timed,$@,--corner $(word 2,$(subst -, ,$*)) --at vdd=3.0 --at level=$(word 1,$(subst -, ,$*)))
+
+# THD AT 10 MW AT SS, 85 C, 3.0 V
+# The crossing where the output PMOS has the least drive; CI runs thd at the three corners.
+thd-hot: $(VENV)/done layout
+	$(call thd_timed,thd-hot,--corner slow --at temp=85 --at vdd=3.0)
+	$(call thd_report,thd-hot)
+
+# DATASHEET
+# The curves of doc/datasheet.md: doc/sweeps/ as make sweeps left it, and a wake and a
+# loop run at typical on the extracted core.
+DATASHEET_DIR := build/datasheet
+
+datasheet: $(VENV)/done rtl layout
+	rm -rf $(DATASHEET_DIR)
+	signoff sim signoff/mikora.toml wake --corner typical --samples 0 --out $(DATASHEET_DIR)/wake
+	$(PYTHON) doc/plots.py doc/sweeps $(DATASHEET_DIR) doc
+
+# SIGN-OFF
+signoff: $(VENV)/done rtl layout
+	signoff run signoff/mikora.toml
+
+clean:
+	rm -rf build

@@ -1,9 +1,9 @@
-THD of a 1 kHz tone at 10 mW, or at level, in RUN with both supply ripples
+THD of a tone at 10 mW and 1 kHz, or at level and tone, in RUN with both supply ripples
 
 .include ../circuits/mikora.spice
 .include board.inc
 .param vdd=3.0 vddd=1.2
-.param level=10m
+.param level=10m tone=1k
 .param power={level}
 .param peak={0.804 * sqrt(power / 10m)}
 
@@ -27,7 +27,7 @@ vclamp clamp_l 0 pwl(0 {vddd} 104u {vddd} 104.0001u 0)
 vref_source ref_source 0 1.5
 rref ref_source vref 10k
 vmid mid 0 1.5
-vtone tone mid sin(0 {peak} 1k 150u 0 90)
+vtone tone mid sin(0 {peak} {tone} 150u 0 90)
 vhold dac tone pulse({-peak} 0 150u 1n 1n 1 2)
 rdac dac in 50
 

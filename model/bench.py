@@ -79,11 +79,18 @@ def model_psrr(folder, vdd):
 
 
 def model_thd(folder, vdd, level, tone=1e3):
+    """THD and fundamental at the load over two periods.
+
+    The coupling capacitor is preset to mid-rail, which is far from a low tone's steady
+    state, so below 1 kHz the window waits 60 ms, eight times the 220 uF's time constant
+    into 32 ohm.
+    """
     name = f"thd_model_{level:g}_{tone:g}"
-    model_run("model/thd_model.sp", folder, name, {"vdd": vdd, "level": level, "tone": tone})
+    start = 20e-6 if tone >= 1e3 else 60e-3
+    model_run("model/thd_model.sp", folder, name, {"vdd": vdd, "level": level, "tone": tone, "start": start})
     source = folder / "thd_model.txt"
     data = read(source.rename(folder / f"{name}.txt"), ["v(load)"])
-    window = (data["time"], data["v(load)"], tone, 20e-6, 2)
+    window = (data["time"], data["v(load)"], tone, start, 2)
     return thd_db(*window), amplitude(*window)
 
 
