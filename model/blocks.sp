@@ -6,7 +6,8 @@ loop gain, supply transfers and output DC transfer of the amplifier in RUN, for 
 .csparam vdd={vdd}
 
 * SUPPLIES
-* The input stage, the blocks after X (bias, driver stack and output stage) and the rest
+* The input stage, the blocks after X (bias, driver stack and output stage), the blocks
+* around INN (level shifters, feedback switches and clamp) and the common-mode buffer
 * have a source each, clean unless a run names it. vsupply_after carries the output
 * stage's pin through its own 0 V source, which reads the output PMOS current.
 vsupply_input source_input 0 dc {vdd} ac 0
@@ -14,8 +15,10 @@ xfeed_input source_input vdd_input supply_feed_dc
 vsupply_after source_after 0 dc {vdd} ac 0
 xfeed_after source_after vdd_after supply_feed_dc
 vout_pin vdd_after vdd_out 0
-vsupply_rest source_rest 0 dc {vdd} ac 0
-xfeed_rest source_rest vdd_rest supply_feed_dc
+vsupply_around source_around 0 dc {vdd} ac 0
+xfeed_around source_around vdd_around supply_feed_dc
+vsupply_buffer source_buffer 0 dc {vdd} ac 0
+xfeed_buffer source_buffer vdd_buffer supply_feed_dc
 vvddd vddd 0 {vddd}
 
 * RUN STATE
@@ -30,12 +33,12 @@ vdac dac 0 1.5
 rdac dac in 50
 
 * MACRO WITH ITS SUPPLY PINS APART AND THE LOOP PROBE
-.subckt mikora_probed VDD_IN VDD_AFTER VDD_OUT VDD_REST VDDD VSS IN VREF OUT RF_TOP BIAS_EN_L AMP_EN_L CLAMP_L
-xloops VDD_AFTER VDD_IN VDD_AFTER VDD_OUT VDD_REST VDD_REST VDD_REST VDD_REST VDDD VSS
+.subckt mikora_probed VDD_IN VDD_AFTER VDD_OUT VDD_AROUND VDD_BUFFER VDDD VSS IN VREF OUT RF_TOP BIAS_EN_L AMP_EN_L CLAMP_L
+xloops VDD_AFTER VDD_IN VDD_AFTER VDD_OUT VDD_BUFFER VDD_AROUND VDD_AROUND VDD_AROUND VDDD VSS
 + IN VREF OUT RF_TOP OUT OUT BIAS_EN_L AMP_EN_L CLAMP_L mikora_loops
 .ends mikora_probed
 
-xdut vdd_input vdd_after vdd_out vdd_rest vddd 0 in vref out rf_top bias_en_l amp_en_l clamp_l mikora_probed
+xdut vdd_input vdd_after vdd_out vdd_around vdd_buffer vddd 0 in vref out rf_top bias_en_l amp_en_l clamp_l mikora_probed
 
 * TIAN'S PROBE AT RF_TOP
 vrf out rf_top dc 0 ac 0
@@ -83,7 +86,7 @@ if idle
   alter rvoice = 32
 
   * SUPPLY TRANSFERS IN THE CLOSED LOOP
-  foreach path input after rest
+  foreach path input after around buffer
     alter vsupply_{$path} ac = 1
     ac dec 20 10 100meg
     wrdata model_supply_{$path}.txt v(out)

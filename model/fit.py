@@ -235,12 +235,14 @@ def fit(folder, vdd, log):
     gain = three_poles(frequency, a0, f1, f2, f3)
 
     paths = {}
-    for path in ("input", "after"):
+    for path in ("input", "after", "around"):
         path_frequency, output = transfer_table(folder, f"model_supply_{path}.txt", "v(out)")
         if len(path_frequency) != len(frequency):
             raise MeasureError(f"the {path} supply run does not share the loop run's frequencies")
         paths[path] = input_referred(output, loop_headphone, loaded_gain)
-    kx = derivative_series(frequency, paths["input"], 3)
+    # The feedback switches and their level shifters act at INN, so their path joins the
+    # input stage's. The common-mode buffer's is left out of the model.
+    kx = derivative_series(frequency, paths["input"] + paths["around"], 3)
     # The path after X is referred to the drive, behind the whole gain.
     kp = derivative_series(frequency, paths["after"] * gain, 2)
 

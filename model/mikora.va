@@ -18,7 +18,7 @@ module mikora_amp(inp, inn, out, vdd, vss);
     // Each path is the ripple's derivative series: kx0 dv + kx1 d(dv)/dt + ...
     parameter real vdd0 = 3.3;           // supply that the fit was made at
     parameter real fripple = 10e6 from (0:inf);  // top of the band the paths were fitted in, Hz
-    parameter real kx0 = 0, kx1 = 0, kx2 = 0;  // input stage into X, referred to the input
+    parameter real kx0 = 0, kx1 = 0, kx2 = 0;  // input stage and feedback switches, referred to the input
     parameter real kp0 = 0, kp1 = 0;          // at PDRV, referred to the drive
 
     // CLASS-AB OUTPUT
@@ -51,7 +51,8 @@ module mikora_amp(inp, inn, out, vdd, vss);
         I(ripple_rate) <+ V(ripple_rate) - ddt(V(ripple)) + ddt(V(ripple_rate)) / (2 * `M_PI * fripple);
 
         // SUPPLY INTO X
-        // The input stage's share, referred to the input so that it sees the whole gain.
+        // The input stage's share, with the feedback switches' at INN, referred to the
+        // input so that it sees the whole gain.
         input_error = V(inp, inn) - vos + kx0 * V(ripple) + kx1 * V(ripple_rate) + kx2 * ddt(V(ripple_rate));
 
         // GAIN AND POLES
