@@ -62,11 +62,11 @@ flow: $(VENV)/done
 
 # SWEEPS
 # The model's sweeps at each corner, the THD ones on 3.0 V as the thd row, with transistor
-# points from the thd bench: 0.1 and 20 mW at 1 kHz, and 10 mW at 1 and 5 kHz. The model's
+# points from the thd bench: 0.1, 1 and 20 mW at 1 kHz, and 10 mW at 1 and 5 kHz. The model's
 # PSRR run also writes the psrr deck's whole curve and the loop gain into both loads.
 # model/sweep_tables.py writes doc/sweeps/ from the runs and lists any that gave nothing.
 SWEEP_DIR := build/sweeps
-SWEEP_POINTS := 100u-1000 20m-1000 10m-1000 10m-5000
+SWEEP_POINTS := 100u-1000 1m-1000 20m-1000 10m-1000 10m-5000
 SWEEP_THD := $(foreach corner,typical slow fast,$(foreach point,$(SWEEP_POINTS),sweep-$(point)-$(corner)))
 SWEEP_MODEL_THD := $(foreach corner,typical slow fast,sweep-model-thd-$(corner))
 SWEEP_MODEL_PSRR := $(foreach corner,typical slow fast,sweep-model-psrr-$(corner))

@@ -237,6 +237,41 @@ before SETTLE. On the extracted netlist with the switch deleted, the wake deck r
 OFF on top of this (the same extracted netlist with a switch added) read 3.08 and
 4.09 mA at typical and slow, so RN still floats in OFF (section Open).
 
+## Model operating point at megavolts
+The first model's operating point put OUT at 4.6 kV. With a DC gain of 5 x 10^7 and
+nothing to bound it, the first stage wound up to megavolts while Newton searched, the
+soft clip then took the difference of two numbers of that size, and ngspice accepted a
+point that held no equation. The first stage now swings no further than the supply
+either way (a clamp of 10^5 S beyond it), and the drive's inversion level saturates at
+the level where the driving device carries 1.5 times the largest DC current of the fit.
+
+## Model supply paths as raw derivatives
+The supply paths were first written as k0 v + k1 dv/dt + k2 d2v/dt2 of the rail. In the
+THD run the rail sits behind the feed's 0.2 ohm, so the output current's steps made
+dv/dt large, the drive term took the output pair to its limit within a nanosecond, and
+OUT left the rails. The ripple and its rate now pass one pole at 10 MHz, above the
+band the paths are fitted in (100 Hz to 1 MHz). THD at 1 mW then read -98 dB.
+
+## Model PSRR low above 10 kHz
+With the input stage's path into X and the path after X alone, the model's PSRR at
+typical read up to 5 dB below the psrr deck's from 20 kHz to 1 MHz (72.9 against
+77.4 dB at 21.5 kHz). The paths of the level shifters and feedback switches, which the
+model left out, are of opposite sign to the driver's there and cancel part of it. That
+path acts at INN, so it now joins the input stage's path, and the model tracks the
+transistors within 1.5 dB from 200 Hz to 1 MHz at typical (model_psrr_sweep). The
+common-mode buffer's path stays out of the model (-96 dB at 20 kHz in the paths bench).
+
+## Model THD under the transistors'
+The fitted model reads THD at 1 kHz and 10 mW on 3.0 V about 20 dB below the thd bench
+(-100.9 against -79.1 dB at typical). A model run with the kit's rppd resistors for Rin
+and Rf read -99.8 dB, and one with the thd bench's rippled supply -100.6 dB, so neither
+the resistors nor the supply ripple account for it. The loop gain at 1 kHz moved by
+only 0.3% over DC output currents of plus and minus 34 mA at typical on 3.3 V (op and
+Tian's probe at each current, in a variant of model/blocks.sp that was not kept), so the distortion does not come from the output pair's loss of
+transconductance at the peaks either. The mechanism is not found. The model's THD
+figures are therefore not used for the datasheet, whose THD comes from the thd bench,
+and make sweeps prints the transistor points beside the model's (doc/sweeps).
+
 ## Open
 - The peak speaker current during wake-up is still above the 1 mA target at typical
   (1.97 mA, wake bench on the extracted core), and at slow after the DAC slept
