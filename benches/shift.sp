@@ -37,8 +37,8 @@ cdamp dark_amp_en 0 0.5p
 cdampb dark_amp_enb 0 0.5p
 cdclamp dark_clamp 0 0.5p
 cdclampb dark_clampb 0 0.5p
-.ic v(xdark.bias_x)={vdd} v(xdark.bias_xb)=0 v(xdark.amp_x)={vdd} v(xdark.amp_xb)=0
-.ic v(xdark.clamp_x)=0 v(xdark.clamp_xb)={vdd}
+.ic v(xdark.xbias.x)={vdd} v(xdark.xbias.xb)=0 v(xdark.xamp.x)={vdd} v(xdark.xamp.xb)=0
+.ic v(xdark.xclamp.x)=0 v(xdark.xclamp.xb)={vdd}
 
 .control
 save v(en) v(bias_en) v(amp_en) v(clamp) i(vdd) v(dark_bias_en) v(dark_amp_en) v(dark_clamp) i(vdd_dark)
