@@ -42,9 +42,8 @@ save v(vcmb) v(vref) v(vdd) i(vsupply) i(vtest) @n.xcmbuf.xtail.nsg13_hv_nmos[id
 * OPERATING POINT
 op
 let ibias_ua = @n.xcmbuf.xtail.nsg13_hv_nmos[ids]*1e6
-echo "ibias_ua = $&ibias_ua"
-if ibias_ua < 5 or ibias_ua > 15
-  echo "tail current outside 5 to 15 uA, no figures"
+.include bias_check.inc
+if not live
   quit
 end
 

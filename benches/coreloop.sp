@@ -40,20 +40,12 @@ rcoil load 0 100meg
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let ibias_ua = @n.xdut.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-echo "ibias_ua = $&ibias_ua"
-* At DC the coupling capacitor is open and the speaker idle: a load voltage means the
-* point came from ngspice's transient fallback, unsettled, and the run is void.
-let idle_load_mv = abs(v(load)) * 1e3
-echo "idle_load_mv = $&idle_load_mv"
+set bias_block = xdut.xbias
+.include idle_point.inc
 
-* A dead bias prints nothing more, so the run is void.
-if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
+if idle
   set tag = cap
   .include tian_probe.inc
-else
-  echo "bias current outside 5 to 15 uA, or the speaker not idle: no figures"
 end
 .endc
 

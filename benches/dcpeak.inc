@@ -49,7 +49,9 @@ set wr_vecnames
 * OPERATING POINT
 * The nodesets come from benches/run_decks.py, which runs this circuit from rest first.
 * A point from ngspice's transient fallback leaves the class-AB ramp capacitor and the
-* sink filter still charging, so their currents void the run.
+* sink filter still charging, so their currents void the run. This check stays here
+* rather than in idle_point.inc because each case's figures carry the case in their
+* names and the load has no speaker node.
 op
 let ibias_ua = @n.xdut.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
 let ramp_na = abs(@n.xdut.xcore.xout.xmr.nsg13_hv_pmos[ids]) * 1e9

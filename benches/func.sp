@@ -40,11 +40,9 @@ save v(in) v(load) @n.xdut.xloops.xbias.xmref.nsg13_hv_nmos[ids]
 tran 1n 1.201m 0 100n uic
 meas tran ibias_a avg @n.xdut.xloops.xbias.xmref.nsg13_hv_nmos[ids] from=200u to=1.2m
 let ibias_ua = ibias_a * 1e6
-echo "ibias_ua = $&ibias_ua"
-if (ibias_ua gt 5) and (ibias_ua lt 15)
+.include bias_check.inc
+if live
   wrdata func.txt v(load) v(in)
-else
-  echo "bias current outside 5 to 15 uA: no figures"
 end
 .endc
 

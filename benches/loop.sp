@@ -44,16 +44,10 @@ rshunt coil 0 0.63
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let ibias_ua = @n.xdut.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-echo "ibias_ua = $&ibias_ua"
-* At DC the coupling capacitor is open and the speaker idle: a load voltage means the
-* point came from ngspice's transient fallback, unsettled, and the run is void.
-let idle_load_mv = abs(v(load)) * 1e3
-echo "idle_load_mv = $&idle_load_mv"
+set bias_block = xdut.xbias
+.include idle_point.inc
 
-* A dead bias prints nothing more, so the run is void.
-if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
+if idle
   foreach case 1 2
     set load = load
     if $case = 2
@@ -68,8 +62,6 @@ if (ibias_ua gt 5) and (ibias_ua lt 15) and (idle_load_mv lt 1)
     tran 2n 12u
     wrdata step_{$load}.txt v(out)
   end
-else
-  echo "bias current outside 5 to 15 uA, or the speaker not idle: no figures"
 end
 .endc
 

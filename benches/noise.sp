@@ -24,10 +24,11 @@ rdac dac in 50
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
 xload out load headphone
 
-.include idle_point.inc
-
 .control
 * No KLU here: it breaks .noise.
+set bias_block = xdut.xloops.xbias
+.include idle_point.inc
+
 if idle
   noise v(load) vdac dec 20 20 20k 1
   setplot noise2

@@ -49,9 +49,10 @@ xdut vdd_bias vdd_input vdd_driver vdd_output vdd_cmbuf vdd_shift vdd_switches v
 + in vref out bias_en_l amp_en_l clamp_l mikora_apart
 xload out load headphone
 
+.control
+set bias_block = xdut.xloops.xbias
 .include idle_point.inc
 
-.control
 if idle
   set wr_singlescale
   set wr_vecnames

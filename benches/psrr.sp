@@ -32,9 +32,10 @@ vout_pin vdd vdd_out 0
 xdut vdd vdd_out vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora_metered
 xload out load headphone
 
+.control
+set bias_block = xdut.xloops.xbias
 .include idle_point.inc
 
-.control
 if idle
   let vos_mv = (v(out) - 1.5) * 1e3
   let iq_ma = -i(vsupply) * 1e3

@@ -31,15 +31,14 @@ xwire_cm ib_cm 0 cparasitic c=0.2p
 .control
 op
 let ifinal = @n.xbias.xmref.nsg13_hv_nmos[ids]
-let ibias = ifinal * 1e6
+let ibias_ua = ifinal * 1e6
 let ivdd = i(vblock) * 1e6
 let vhalf = v(vdd) / 2
 set ifinal = $&ifinal
 set vhalf = $&vhalf
-echo "ibias_ua = $&ibias"
+.include bias_check.inc
 
-* A dead bias (zero state or transient fallback) prints nothing more, so the run is voided.
-if (ibias gt 5) and (ibias lt 15)
+if live
   echo "ivdd_ua = $&ivdd"
 
   alter ven_dc 0

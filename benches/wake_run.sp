@@ -24,9 +24,11 @@ rdac dac in 50
 * values that a slow recharge of the 220 uF cannot fake.
 xdut vdd vddd 0 in vref out bias_en_l amp_en_l clamp_l mikora
 xload out load headphone
-.include idle_point.inc
 
 .control
+set bias_block = xdut.xloops.xbias
+.include idle_point.inc
+
 if idle
   let out_final = v(out)
   let supply_final = -i(vsupply)
