@@ -55,9 +55,10 @@ rshunt coil 0 0.63
 vmid mid 0 1.5
 rdc out mid 1g
 
+.control
+set bias_block = xdut.xloops.xbias
 .include ../benches/idle_point.inc
 
-.control
 if idle
   set wr_singlescale
   set wr_vecnames
