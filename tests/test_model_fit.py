@@ -120,3 +120,24 @@ def test_echoed_value_must_be_there_once(tmp_path):
     log.write_text("vn_uvrms = 19.96\nvn_uvrms = 20.1\n")
     with pytest.raises(BenchError):
         echoed(log, "vn_uvrms")
+
+
+# SWEEP TABLES
+def test_transistor_thd_from_a_run_log(tmp_path):
+    from model.sweep_tables import transistor_thd
+    (tmp_path / "sweep-1m-1000-slow.log").write_text(
+        "thd slow level=0.001, tone=1000.0, vdd=3.0: ibias_ua=6.1, thd_db=-85.93, thdn_db=-85.01\n")
+    assert transistor_thd(tmp_path, "sweep-1m-1000-slow") == -85.93
+    (tmp_path / "sweep-1m-1000-fast.log").write_text("thd fast: the deck failed\n")
+    assert transistor_thd(tmp_path, "sweep-1m-1000-fast") is None
+    assert transistor_thd(tmp_path, "sweep-1m-1000-typical") is None
+
+
+def test_model_table_needs_exactly_one_file(tmp_path):
+    from model.sweep_tables import TableError, model_table
+    folder = tmp_path / "sweep-model-thd-typical" / "spec" / "model_thd_sweeps" / "typical_vdd_3.0"
+    folder.mkdir(parents=True)
+    with pytest.raises(TableError):
+        model_table(tmp_path, "sweep-model-thd-typical", "thd_power.csv")
+    (folder / "thd_power.csv").write_text("power_mw,model_thd_db\n0.1,-92.00\n")
+    assert model_table(tmp_path, "sweep-model-thd-typical", "thd_power.csv") == (["power_mw", "model_thd_db"], [["0.1", "-92.00"]])
