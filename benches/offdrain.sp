@@ -27,9 +27,9 @@ xload out load headphone
 .control
 * From rest, as in the wake bench. Without the feedback switches Rf and Rin would carry
 * 75 uA from the 1.5 V on OUT to the DAC.
-save v(out) v(xdut.xloops.rf1)
+save v(out) v(xdut.xloops.xfeedback.rf1)
 tran 1n 30u 0 100n uic
-let across = v(out) - v(xdut.xloops.rf1)
+let across = v(out) - v(xdut.xloops.xfeedback.rf1)
 meas tran across_avg avg across from=10u to=30u
 let drain_na = abs(across_avg) / 2490 * 1e9
 echo "drain_na = $&drain_na"

@@ -2,6 +2,7 @@
 .include bias.spice
 .include cmbuf.spice
 .include level_shift.spice
+.include feedback.spice
 
 .subckt mikora VDD VDDD VSS IN VREF OUT BIAS_EN_L AMP_EN_L CLAMP_L
 xloops VDD VDD VDD VDD VDD VDD VDD VDD VDDD VSS IN VREF OUT OUT OUT OUT BIAS_EN_L AMP_EN_L CLAMP_L mikora_loops
@@ -16,25 +17,8 @@ xbias VDD_BIAS VSS BIAS_EN BIAS_ENB IB_IN IB_DRV IB_AB IB_CM bias
 xcore VDD_IN VDD_DRV VDD_OUT VSS AMP_EN AMP_ENB IB_IN IB_DRV IB_AB VREF INN OUT INNER OUTER core
 xcmbuf VDD_CM VSS AMP_EN AMP_ENB IB_CM VREF VCMB cmbuf
 
-* GAIN RESISTORS
-* Rin and Rf are four 2.5 kohm units each, interleaved in the layout.
-xrin1 IN RI1 VSS rppd w=2u l=19u
-xrf1 RF_TOP RF1 VSS rppd w=2u l=19u
-xrin2 RI1 RI2 VSS rppd w=2u l=19u
-xrf2 RF1 RF2 VSS rppd w=2u l=19u
-xrin3 RI2 RI3 VSS rppd w=2u l=19u
-xrf3 RF2 RF3 VSS rppd w=2u l=19u
-xrin4 RI3 RIN VSS rppd w=2u l=19u
-xrf4 RF3 RFB VSS rppd w=2u l=19u
-
-* FEEDBACK SWITCHES
-* Both resistors are cut from INN while the amplifier is off, so a DAC that sleeps
-* at 0 V cannot drain the coupling capacitor through Rf and Rin. The two switches
-* match, so the gain stays at exactly Rf/Rin.
-xswin_n RIN AMP_EN INN VSS sg13_hv_nmos w=12u l=0.45u ng=4
-xswin_p RIN AMP_ENB INN VDD_SWITCH sg13_hv_pmos w=24u l=0.4u ng=8
-xswf_n RFB AMP_EN INN VSS sg13_hv_nmos w=12u l=0.45u ng=4
-xswf_p RFB AMP_ENB INN VDD_SWITCH sg13_hv_pmos w=24u l=0.4u ng=8
+* GAIN RESISTORS AND FEEDBACK SWITCHES
+xfeedback IN RF_TOP INN AMP_EN AMP_ENB VDD_SWITCH VSS feedback
 
 * OUTPUT CLAMP
 xclamp_n OUT CLAMP VCMB VSS sg13_hv_nmos w=12u l=0.45u ng=4      $ under 300 ohm with the PMOS, 1.3 to 1.7 V

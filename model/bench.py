@@ -60,10 +60,12 @@ def compile_model(folder):
 
 
 def model_run(deck, folder, name, parameters):
-    """A model deck with its parameters after its own, in the run folder."""
+    """A model deck after the corner's header, for the kit's gain resistors and switches, with its parameters last."""
     lines = flatten(ROOT / deck)
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    text = [f"* {deck}, model", *body, *(f".param {key}={value}" for key, value in parameters.items()), ".end", ""]
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text = [f"* {deck}, model", header, *body, *(f".param {key}={value}" for key, value in parameters.items()),
+            ".end", ""]
     (folder / f"{name}.sp").write_text("\n".join(text))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -262,15 +262,17 @@ transistors within 1.5 dB from 200 Hz to 1 MHz at typical (model_psrr_sweep). Th
 common-mode buffer's path stays out of the model (-96 dB at 20 kHz in the paths bench).
 
 ## Model THD under the transistors'
-The fitted model reads THD at 1 kHz and 10 mW on 3.0 V about 20 dB below the thd bench
-(-100.9 against -79.1 dB at typical). A model run with the kit's rppd resistors for Rin
-and Rf read -99.8 dB, and one with the thd bench's rippled supply -100.6 dB, so neither
-the resistors nor the supply ripple account for it. The loop gain at 1 kHz moved by
-only 0.3% over DC output currents of plus and minus 34 mA at typical on 3.3 V (op and
-Tian's probe at each current, in a variant of model/blocks.sp that was not kept), so the distortion does not come from the output pair's loss of
-transconductance at the peaks either. The mechanism is not found. The model's THD
-figures are therefore not used for the datasheet, whose THD comes from the thd bench,
-and make sweeps prints the transistor points beside the model's (doc/sweeps).
+The fitted model first read THD at 1 kHz and 10 mW on 3.0 V about 20 dB below the thd
+bench (-100.9 against -79.1 dB at typical), with ideal Rin and Rf in its closed loop.
+The kit's rppd resistors in their place read -99.8 dB, and a thd run on transistors
+with both supply ripples set to zero (a scratch copy of benches/rippled_supply.inc)
+read -78.5 dB, so neither the resistors nor the ripple account for it. With the
+feedback switches added as well, the model read -78.7 dB. The switches carry the
+signal current (80 uA at 10 mW) through an on-resistance that depends on the current's
+sign, and they sit outside the loop's correction, so they set THD at 10 mW. The
+model's closed loop now holds the macro's own gain network (circuits/feedback.spice,
+drawn out of mikora.spice for this), with the switches' supply on a quiet source
+because the model's path at INN holds their supply path already.
 
 ## Open
 - The peak speaker current during wake-up is still above the 1 mA target at typical
