@@ -7,7 +7,8 @@ a power-down and a sequenced wake-up. The PMOS output gate drive (PDRV) comes fr
 high-gain stack referenced to VDD, so a supply disturbance moves PDRV with the source
 of the output PMOS. The amplifier is hand-written SPICE on sg13_hv MOS, rppd
 resistors and cap_cmim capacitors; the wake-up sequencer is SystemVerilog, run in the
-benches through ngspice's d_cosim on Icarus.
+benches through ngspice's d_cosim on Icarus. The datasheet is doc/datasheet.md; this
+file records how each figure was made.
 
 ```
 VDDD ── EN, RST_N, CLK (1 MHz) ──► sequencer ──► level_shift ──► BIAS_EN, AMP_EN, CLAMP (VDD domain)
@@ -248,6 +249,49 @@ A deliberate capacitor from VDD to in.F1, of the order of 20 fF by the share tha
 stack's path as that coupling once did by accident. It would be a change to the
 circuit, and it would hold only as well as the two paths track over the corners.
 
+## Model
+
+model/mikora.va is a Verilog-A model of the amplifier (core and bias), compiled by
+OpenVAF. Its equations are continuous-time only:
+
+- the open-loop gain a0 with a dominant pole f1 and two poles f2 and f3;
+- the supply paths: the input stage's, with the feedback switches', level shifters' and clamp's
+  at INN, referred to the input (kx0, kx1, kx2 on the ripple and its derivatives), and
+  the one after X (driver stack, output stage and bias), referred to the output pair's
+  drive at PDRV (kp0, kp1);
+- the class-AB output pair, two EKV channel currents on one drive with the least
+  current that the class-AB loop keeps in the device that is not driving, so the
+  pair's transconductance dips at crossover around the quiescent current iq;
+- soft clipping of the output's target at the rails, less the headroom measured into
+  32 ohm.
+
+The bench model (`model/bench.py`) fits every parameter at the corner from one deck on
+the transistors, model/blocks.sp, run on the extracted core: the loop gain at Rf into
+the headphone and into 200 pF by Tian's probe (gain, poles, and the output pair's
+transconductance from the loss into 32 ohm), the closed-loop supply transfers of each
+group of supply pins (referred to the input through the loop gain), and the DC
+transfer into 32 ohm to mid-rail (the class-AB law from the output stage's supply pin,
+and the clipping levels). It then runs the psrr and noise decks on the transistors and
+the model in the macro's closed loop, with the macro's own gain resistors and feedback
+switches (circuits/feedback.spice) and the headphone, and prints:
+
+- psrr_1k_err_db, the model's PSRR at 1 kHz against the psrr deck's at the same corner
+  (row model_psrr_1k);
+- thdn_1mw_db, the model's THD at 1 mW with the output noise of the .noise run added in
+  power (stretch row thdn_1mw_model);
+- model_psrr_1k_db and model_thd_1mw_db, which no row reads.
+
+The model leaves out the common-mode buffer's supply path, which feeds VREF. The
+planted fault reference_filter_on_supply returns the VREF filter capacitor to that
+supply, which moves the transistors' PSRR at 1 kHz and not the model's, and row
+model_psrr_1k catches it.
+
+`make sweeps` runs the model's long sweeps at each corner (THD against power and
+against frequency on 3.0 V, PSRR from 20 Hz to 1 MHz) with THD points on the
+transistors beside them, and writes doc/sweeps/ (its README has the commands and the
+points against the model). `make model` builds the model and runs the bench at the
+three corners.
+
 ## Sequencer
 
 rtl/sequencer.sv wakes the macro in four states. EN low or RST_N low returns it to
@@ -380,6 +424,11 @@ benches through `signoff sim`, outside CI:
 | `make dcpeak` | 25 mA DC peaks on 3.0 V: headroom, crossover current, loop margins | 2 min | Output peaks and low levels |
 | `make thd-levels` | thd at 1 mW and 0.1 mW on 3.0 V, six runs | 11 min | Output peaks and low levels |
 | `make thd-hot` | thd at 10 mW at ss, 85 C, 3.0 V, one run | 7 min | Output peaks and low levels |
+| `make sweeps` | the model's THD and PSRR sweeps at each corner, with 15 thd runs on transistors | about 60 min, four runs at a time | doc/sweeps |
+| `make datasheet` | a wake run at typical, then the datasheet's curves from doc/sweeps | 9 min | doc/datasheet.md |
+
+`make model`, `make flow` and `make seq` run the benches of those rows through `signoff
+sim` while working on them.
 
 ## Simulation cost
 
@@ -442,10 +491,11 @@ with the DAC asleep at 0 V.
 |---|---|
 | circuits/ | one block a file; core.spice and mikora.spice are the levels above |
 | rtl/ | sequencer.sv |
+| model/ | mikora.va, the model bench with its fit and block deck, the closed-loop decks and the sweeps |
 | flow/ | the sequencer's OpenROAD configuration, SDC and run script |
 | benches/ | ngspice decks, the sequencer's d_cosim wrapper, its Icarus testbenches and reference model, run_decks.py for two-deck benches |
-| measure/ | THD, PSRR, settling, ringing and loop-margin code for the benches' scripts |
+| measure/ | THD, PSRR, settling, ringing, loop-margin and flow-report code for the benches' scripts |
 | layout/ | core.py, which draws the core, and picture.py, which draws doc/core_layout.png |
 | tests/ | pytest of the measurement code; tests/faults holds planted faults |
 | signoff/ | configurations of the macro and of the drawn core, the copied limits, the pending list |
-| doc/ | design review table, design failure notes, notes on the supply paths, the output peaks and the runs outside CI, the picture of the layout |
+| doc/ | the datasheet and its curves (plots.py draws them), the sweeps' tables, design review table, design failure notes, notes on the supply paths, the output peaks and the runs outside CI, the picture of the layout |
