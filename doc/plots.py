@@ -65,7 +65,8 @@ def thd_power(sweeps, out):
     axes.set_xlabel("output power into 32 ohm (mW)")
     axes.set_ylabel("THD at 1 kHz (dB)")
     axes.set_title("THD against output power, 3.0 V")
-    axes.legend(fontsize=7, ncol=2)
+    axes.set_ylim(-110, -55)
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
     save(fig, out / "datasheet_thd_power.png")
 
 
@@ -122,17 +123,21 @@ def wake(run, out):
         raise MeasureError(f"{run}: {len(found)} wake.txt files, not one")
     data = read(found[0], ["v(out)", "supply"])
     time = data["time"] * 1e6
+    # The rail's own ramp charges the coupling capacitor in the first 5 us, which would
+    # set the current's scale, so the axes start once the rail is up.
+    shown = (time >= 6) & (time <= 200)
     fig, (output, supply) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
-    output.plot(time, data["v(out)"], color="tab:blue")
+    output.plot(time[shown], data["v(out)"][shown], color="tab:blue")
     output.set_ylabel("OUT (V)")
-    supply.plot(time, data["supply"] * 1e3, color="tab:red")
+    supply.plot(time[shown], data["supply"][shown] * 1e3, color="tab:red")
     supply.set_ylabel("supply current (mA)")
     supply.set_xlabel("time (us)")
-    # EN rises at 10 us, and the states follow on the rising clock edges at 0.5 us past each microsecond.
-    for edge, name in ((10, "EN"), (11.5, "BIAS"), (43.5, "SETTLE"), (107.5, "RUN")):
+    # EN rises at 10 us, and the states follow on the rising clock edges at 0.5 us past
+    # each microsecond.
+    for edge, name, height in ((10, "EN", 0.1), (11.5, "BIAS", 0.9), (43.5, "SETTLE", 0.9), (107.5, "RUN", 0.9)):
         for axes in (output, supply):
             axes.axvline(edge, color="grey", linestyle=":", linewidth=0.8)
-        output.text(edge + 1, output.get_ylim()[1], name, fontsize=7, va="top")
+        output.text(edge + 1, height, name, fontsize=7, transform=output.get_xaxis_transform())
     for axes in (output, supply):
         axes.grid(True, alpha=0.3)
     output.set_title("Wake-up at typical, from rest")
