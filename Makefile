@@ -73,6 +73,7 @@ SWEEP_MODEL_PSRR := $(foreach corner,typical slow fast,sweep-model-psrr-$(corner
 SWEEP_MODEL := $(SWEEP_MODEL_THD) $(SWEEP_MODEL_PSRR)
 SIM_JOBS_SWEEPS := 4
 
+sweeps: THD_DIR := $(SWEEP_DIR)
 sweeps: build/model/mikora.osdi $(VENV)/done layout
 	rm -rf $(SWEEP_DIR)
 	-$(MAKE) --no-print-directory -k -j $(SIM_JOBS_SWEEPS) $(SWEEP_MODEL) $(SWEEP_THD)

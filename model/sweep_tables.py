@@ -105,7 +105,7 @@ def summary(power, tone, psrr, missing, runs):
             measured = next((row[3] for row in rows if row[0] == corner and float(row[1]) == key), "")
             seconds = runs / f"sweep-{run}-{corner}.seconds"
             wall = f"{float(seconds.read_text()):.0f} s" if seconds.is_file() and seconds.read_text().strip() else "no run"
-            lines.append(f"| {corner} | {level:g} mW, {frequency:g} Hz | {model or 'none'} dB | "
+            lines.append(f"| {corner} | {level:g} mW, {hertz(frequency)} | {model or 'none'} dB | "
                          f"{measured + ' dB' if measured else 'none'} | {wall} |")
     lines += ["", "PSRR at the load, transistors against the model:", "",
               "| Corner | Frequency | Model | Transistors |", "|---|---|---|---|"]
@@ -114,9 +114,16 @@ def summary(power, tone, psrr, missing, runs):
         for target in (217, 1e3, 20e3, 1e6):
             if rows:
                 row = min(rows, key=lambda row: abs(float(row[1]) / target - 1))
-                lines.append(f"| {corner} | {float(row[1]):.4g} Hz | {row[2]} dB | {row[3]} dB |")
+                lines.append(f"| {corner} | {hertz(float(row[1]))} | {row[2]} dB | {row[3]} dB |")
     lines += ["", "Runs that gave nothing: " + ("; ".join(missing) if missing else "none") + ".", ""]
     return "\n".join(lines)
+
+
+def hertz(frequency):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if frequency >= scale:
+            return f"{frequency / scale:.3g} {unit}"
+    return f"{frequency:.3g} Hz"
 
 
 def fmt(value):

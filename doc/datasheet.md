@@ -103,8 +103,8 @@ are `signoff run signoff/mikora.toml` on the commit of this datasheet.
 |---|---|---|---|---|---|---|---|
 | Gain at the load | 1 kHz | -0.0008 dB | -0.0008 dB | -0.0008 dB | -0.2 to 0.2 dB | extracted core | func, sign-off |
 | THD | 10 mW, 1 kHz, 3.0 V | -82.6 dB | -79.1 dB | -76.9 dB | at most -60 dB | extracted core | thd, sign-off |
-| THD+N | 10 mW, 1 kHz, 3.0 V | -82.2 dB | -78.7 dB | -76.7 dB | at most -60 dB | extracted core with the .noise estimate | thd and noise, sign-off |
-| THD+N | 1 mW, 1 kHz, 3.0 V | -79.6 dB | -78.4 dB | -78.4 dB | | extracted core with the .noise estimate | make thd-levels and model bench's .noise, sign-off |
+| THD+N | 10 mW, 1 kHz, 3.0 V | -81.5 dB | -78.7 dB | -76.7 dB | | extracted core, with the .noise estimate | thd, and the model bench's .noise runs, sign-off |
+| THD+N | 1 mW, 1 kHz, 3.0 V | -79.2 dB | -78.5 dB | -77.9 dB | | extracted core, with the .noise estimate | thd at 1 mW (make sweeps), and the model bench's .noise runs, sign-off |
 | PSRR | 217 Hz | 82.0 dB | 85.4 dB | 91.5 dB | at least 70 dB | extracted core | psrr, sign-off |
 | PSRR | 20 kHz | 75.3 dB | 77.9 dB | 79.5 dB | | extracted core | psrr, sign-off |
 | PSRR | 20 kHz, worst of 30 mismatch samples at typical | | 73.5 dB | | at least 50 dB | extracted core | psrr, sign-off |
@@ -121,23 +121,29 @@ are `signoff run signoff/mikora.toml` on the commit of this datasheet.
 | Model PSRR error | 1 kHz, model against transistors | | | | at most 3 dB | model | model, sign-off |
 
 THD+N combines the thd bench's THD, which holds the harmonics up to 20 kHz of a
-transient without device noise, with the output noise of the .noise analysis at the
-same corner, added in power. The noise part is an estimate from .noise, not from a
-transient. At 10 mW the noise is 19.96 uVrms against 566 mVrms at the load (-89.0 dB
-at typical); at 1 mW it is -79.0 dB against 179 mVrms and sets THD+N there.
+transient without device noise, with the output noise in 20 Hz to 20 kHz of the .noise
+analysis at the same corner, added in power. The noise part is an estimate from .noise,
+not from a transient, and it is taken at the corner's own supply (3.3, 3.0 and 3.6 V)
+while THD is on 3.0 V. At 10 mW the noise is 19.96 uVrms against 566 mVrms at the load
+(-89.0 dB at typical); at 1 mW it is -79.0 dB against 179 mVrms and sets THD+N there.
+THD at 10 mW comes from the feedback switches, whose on-resistance carries the signal
+current outside the loop's correction (design failure notes, Model THD under the
+transistors').
 
 ## Curves
 
-THD against output power at 1 kHz on 3.0 V, from the model fitted at each corner, with
-the thd bench's own points on the extracted core (make sweeps, doc/sweeps/). The model
-reads about 20 dB below the transistors at 10 mW. Its THD is not used in the table
-above.
+THD against output power at 1 kHz on 3.0 V, from the model fitted at each corner and
+run in the macro's gain network, with the thd bench's own points on the extracted core
+(make sweeps, doc/sweeps). From 1 to 20 mW the model lies within 0.7 dB of the
+transistors. At 0.1 mW the two are 2.5 to 4.1 dB apart, where the harmonics at the load
+are a few microvolts. The table above takes THD from the transistors only.
 
 ![THD against output power](datasheet_thd_power.png)
 
-PSRR from 20 Hz to 1 MHz on the extracted core and from the model, with the design
-against the planted slip (PDRV's reference taken from VSS) at 1 MHz from the design
-review. The model tracks the transistors within 1.5 dB from 200 Hz to 1 MHz at typical.
+PSRR from 20 Hz to 1 MHz on the extracted core and from the model (make sweeps), with
+the design against the planted slip (PDRV's reference taken from VSS) at 1 MHz from the
+design review. The model tracks the transistors within 2.6 dB from 200 Hz to 1 MHz at
+every corner, and reads up to 3.2 dB high at 20 Hz.
 
 ![PSRR against frequency](datasheet_psrr.png)
 

@@ -258,7 +258,7 @@ typical read up to 5 dB below the psrr deck's from 20 kHz to 1 MHz (72.9 against
 77.4 dB at 21.5 kHz). The paths of the level shifters and feedback switches, which the
 model left out, are of opposite sign to the driver's there and cancel part of it. That
 path acts at INN, so it now joins the input stage's path, and the model tracks the
-transistors within 1.5 dB from 200 Hz to 1 MHz at typical (model_psrr_sweep). The
+transistors within 1.6 dB from 200 Hz to 1 MHz at typical (make sweeps). The
 common-mode buffer's path stays out of the model (-96 dB at 20 kHz in the paths bench).
 
 ## Model THD under the transistors'
