@@ -48,7 +48,7 @@ picture: build/layout/core.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
 
 # MODEL
-# The model bench compiles its own copy in each run folder, so a planted fault reaches it.
+# The model bench compiles its own copy in each run folder, so no run reads a stale build.
 model: build/model/mikora.osdi $(VENV)/done layout
 	signoff sim signoff/mikora.toml model --corner typical,slow,fast --samples 0 -j 3
 

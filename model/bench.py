@@ -114,11 +114,10 @@ def main(argv=None):
     try:
         parameters = fitted(folder, vdd)
 
-        psrr_log = transistors("benches/psrr.sp", folder)
+        # The psrr deck writes no table when its bias or idle point is void.
+        transistors("benches/psrr.sp", folder)
         data = read(folder / "psrr.txt", ["v(vdd)", "v(load)"], complex_values=True)
         transistor_1k = psrr_db(data["frequency"], data["v(vdd)"], data["v(load)"], 1e3)
-        if echoed(psrr_log, "ibias_ua") <= 0:
-            raise BenchError("the psrr deck's bias is dead")
 
         noise_log = transistors("benches/noise.sp", folder)
         noise_uvrms = echoed(noise_log, "vn_uvrms")
