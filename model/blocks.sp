@@ -96,11 +96,12 @@ if idle
 
   * OUTPUT STAGE'S DC TRANSFER
   * 32 ohm to mid-rail carries the DC output current; IN swings both ways from idle,
-  * far enough to clip OUT at both rails on every supply.
+  * far enough to clip OUT at both rails on every supply. The upward sweep starts by
+  * asking OUT for VDD + 0.2 V; at slow, a start at VDD + 0.6 V took 9 minutes.
   alter rdc = 32
   dc vdac 1.5 3.3 5m
   wrdata model_dc_sink.txt v(out) i(vout_pin)
-  let bottom = 2.4 - vdd
+  let bottom = 2.8 - vdd
   dc vdac $&bottom 1.5 5m
   wrdata model_dc_source.txt v(out) i(vout_pin)
 

@@ -25,13 +25,15 @@ bias ─► IB_IN, IB_DRV, IB_AB, IB_CM (10 uA sinks)
 ## Results
 
 Every figure in this section comes from one run of `signoff run signoff/mikora.toml`
-on the commit that made the driver's sink bias live in BIAS (the last change to a
-circuit), on this machine. Each bench simulates Magic's extraction of the drawn core
-(capacitance only) with the bias, the buffer and the level shifters as schematics;
-`benches/extracted_runs.py` lists the core's netlist in every run folder of that run.
-signoff labels these rows "met on the schematic", because part of each bench is a
-schematic, and the pending list carries that label as a tool item. The source column
-says which netlist of the core each figure comes from.
+by `.ci/run` on a clean clone, on the commit that brought the sweeps to doc/sweeps, on
+this machine. The circuits are the same as at the last circuit change (the driver's
+sink bias live in BIAS), and every transistor figure below is the same as in the run
+after that change to the last printed digit. Each bench simulates Magic's extraction
+of the drawn core (capacitance only) with the bias, the buffer and the level shifters
+as schematics; `benches/extracted_runs.py` lists the core's netlist in every run
+folder of that run. signoff labels these rows "met on the schematic", because part of
+each bench is a schematic, and the pending list carries that label as a tool item.
+The source column says which netlist of the core each figure comes from.
 
 Corners: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with high resistance
 and capacitance; fast is ff, 3.6 V, 85 C with low resistance and capacitance. The thd
@@ -52,9 +54,10 @@ row runs every corner at 3.0 V.
 | cmbuf_pm: buffer phase margin | at least 50 deg | 94.7 deg | 93.3 deg | 96.2 deg | schematic (no core in the bench) | cmbuf |
 | noise (stretch): output noise, 20 Hz to 20 kHz | at most 20 uVrms | 19.96 uVrms | | | extracted core | noise |
 | offset (reported): output offset, mean and 3 sigma of 30 samples | no limit | -6.7 to +6.4 mV | | | extracted core | psrr |
-| model_psrr_1k, thdn_1mw_model (stretch) | 3 dB, -70 dB | not built | | | | model |
-| sequencer_bench, sequencer_reset | 0, 0 | see Sequencer | | | | seq |
-| flow_route, flow_setup, flow_hold: the routed sequencer, worst of the flow's slow and fast corners | 0, 0 ns, 0 ns | 0, 698.89 ns, 0.094 ns | | | routed sequencer, `signoff sim` (see Sequencer flow) | flow |
+| model_psrr_1k: the model's PSRR at 1 kHz against the transistors' | at most 3 dB | 0.14 dB | 0.09 dB | 0.54 dB | model, fitted on the extracted core | model |
+| thdn_1mw_model (stretch): the model's THD at 1 mW with the .noise estimate | at most -70 dB | -78.9 dB | -79.1 dB | -78.0 dB | model, with .noise on the extracted core | model |
+| sequencer_bench, sequencer_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | RTL in Icarus | seq |
+| flow_route, flow_setup, flow_hold: the routed sequencer, worst of the flow's slow and fast corners | 0, at least 0 ns, at least 0 ns | 0, 698.89 ns, 0.094 ns | | | routed sequencer | flow |
 
 The project adds rows of its own in `signoff/mikora.toml`, from the same run:
 
@@ -72,12 +75,21 @@ The project adds rows of its own in `signoff/mikora.toml`, from the same run:
 ends `SIGNOFF PASS`; its row core_pm_cap reads 74.7, 76.1 and 72.8 degrees at typical,
 slow and fast on the extraction.
 
+The model bench also prints the model's PSRR at 1 kHz (85.17, 91.19 and 81.36 dB at
+typical, slow and fast, against the psrr deck's 85.30, 91.28 and 81.91 dB) and its THD
+at 1 mW on the corner's supply (-93.7, -85.6 and -90.9 dB). The output noise of its
+.noise runs is 19.96, 17.38 and 21.98 uVrms.
+
 Three of the macro's fault entries plant one slip of the technique (VBP, and so PDRV,
 taken from a diode stack on VSS) against three rows. Two catch it: pdrv_follows_vdd
 reads 43.1% at typical and 89.8% at fast, and psrr_1meg 37.4 and 31.8 dB. The entry
 on psrr_217 is a listed miss (85.40, 91.48 and 82.03 dB), because the gain ahead of
 PDRV suppresses whatever enters after X at 217 Hz (see Layout). The drawn core's
-fault, the inner Miller capacitor's top plate on X, is caught by LVS.
+fault, the inner Miller capacitor's top plate on X, is caught by LVS. The fault
+reference_filter_on_supply (the VREF filter capacitor on the common-mode buffer's
+supply) moves model_psrr_1k to 28.4 to 40.0 dB over the three corners, and
+bias_cycle_late (BIAS one cycle long) gives sequencer_bench 2,701 failures; both are
+caught.
 
 The same run prints more figures that no row bounds. The wake bench's peak speaker
 current during wake-up is 1.97, 0.97 and 0.59 mA at typical, slow and fast, against
@@ -410,10 +422,10 @@ figure to the specification. `.ci/run` ends with `signoff run signoff/mikora.tom
 and on `signoff/mikora_core.toml`, lists the core's netlist in every run of the
 macro, and prints `signoff/pending`, the list of everything not met or not built yet.
 Nothing is signed off unless the last line of `signoff run` reads `SIGNOFF PASS`.
-Today it reads `SIGNOFF OPEN` on the macro: every row on transistors is met on the
-extracted core, the rows of the model and the sequencer's own bench wait for those
-parts, and the slip's entry on psrr_217 is a listed miss. On the
-drawn core it reads `SIGNOFF PASS`.
+Today it reads `SIGNOFF OPEN` on the macro: every row is met, the transistor rows on
+the extracted core, and the one open item of the run is the slip's entry on psrr_217,
+a listed miss. The project's own open items (targets missed, found outside CI) stand in
+the same list. On the drawn core it reads `SIGNOFF PASS`.
 
 `signoff run` leaves out a bench that no row reads, so these make targets run such
 benches through `signoff sim`, outside CI:

@@ -66,7 +66,7 @@ EN low or RST_N low returns the sequencer to OFF at once. In OFF the output gate
 parked, OUT is held only by the clamp at VCMB, and VCMB floats, so the coupling
 capacitor keeps its charge. In SETTLE the stages start with the output clamped and the
 class-AB current ramps up from zero over about 20 us. READY rises with the release of
-the clamp, 98 clock cycles after the synchronised enable, and OUT and the supply
+the clamp, on the 98th rising clock edge after EN rises, and OUT and the supply
 current are settled within the wake-up time of the table below (108 us at typical).
 
 ![Wake-up at typical](datasheet_wake.png)
@@ -76,8 +76,8 @@ current are settled within the wake-up time of the table below (108 us at typica
 - Hold EN low until VDD and VDDD are both valid. Both supply orders were run from rest
   with EN low (make supply-order). OUT and the speaker stay within 0.7 mV of 0 V while
   VDD ramps. With VDDD absent the level shifters sit nearer ON for up to 1.2 us of a
-  5 us VDD ramp, until VDD passes 1.16 to 1.25 V, which reaches no output (listed
-  below as open).
+  5 us VDD ramp, until VDD passes 1.16 to 1.25 V. This does not reach the speaker
+  (listed below as open).
 - IN may sit at 0 V during OFF. The feedback switches cut Rin and Rf from INN while
   AMP_EN is low, so a DAC that sleeps at 0 V drains at most 0.015 nA from OUT and the
   coupling capacitor keeps its charge (off_drain).
@@ -96,8 +96,9 @@ current are settled within the wake-up time of the table below (108 us at typica
 Min and max are over the three corners, typical is the typical corner. The source says
 whether a figure comes from the transistors with Magic's extraction of the drawn core
 (extracted core), from the transistors on the schematic alone, or from the Verilog-A
-model. The run names the bench and the command that made it. Runs named "sign-off"
-are `signoff run signoff/mikora.toml` on the commit of this datasheet.
+model. The run names the bench and the command that made it. "Sign-off" is the run of
+`signoff run signoff/mikora.toml` that the README's Results come from, made by
+`.ci/run` on a clean clone.
 
 | Parameter | Conditions | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +119,7 @@ are `signoff run signoff/mikora.toml` on the commit of this datasheet.
 | Output noise | 20 Hz to 20 kHz, at the load | 17.4 uVrms | 19.96 uVrms | 22.0 uVrms | at most 20 uVrms at typical (stretch) | extracted core, .noise | noise (typical) and model bench (all corners), sign-off |
 | Output offset | mean and 3 sigma of 30 mismatch samples | -6.7 mV | | 6.4 mV | reported | extracted core | psrr, sign-off |
 | Bias start-up | from BIAS_EN | 0.13 us | 0.17 us | 0.33 us | at most 20 us | schematic | startup, sign-off |
-| Model PSRR error | 1 kHz, model against transistors | | | | at most 3 dB | model | model, sign-off |
+| Model PSRR error | 1 kHz, model against the psrr deck | 0.09 dB | 0.14 dB | 0.54 dB | at most 3 dB | model, fitted on the extracted core | model, sign-off |
 
 THD+N combines the thd bench's THD, which holds the harmonics up to 20 kHz of a
 transient without device noise, with the output noise in 20 Hz to 20 kHz of the .noise
@@ -172,5 +173,6 @@ of hold slack at the slow and fast corners with a 5% derate (make flow).
 - Above 10 mW the output devices and the driver's cascodes leave saturation at the
   25 mA peaks on 3.0 V. THD at 10 mW stays below -75 dB there, also at ss, 85 C.
 - The design does not beat the planted slip by 6 dB at 1 MHz at slow.
+- With VDDD absent the level shifters sit nearer ON for up to 1.2 us while VDD ramps.
 
 signoff/pending in the repository lists every open item with its figures.
