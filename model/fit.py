@@ -183,6 +183,16 @@ def level_limit(iq, floors, xp, xn, largest):
     return float(max(reach))
 
 
+# OFFSET
+def input_offset(idle_output, reference=1.5):
+    """vos of the model from OUT with IN at the reference.
+
+    The model's loop holds V(inp) - V(inn) at vos, and OUT moves by twice what INN does,
+    so OUT sits 2 vos below the reference.
+    """
+    return (reference - idle_output) / 2
+
+
 # RAIL CLIPPING
 def fit_clipping(desired, output, vdd):
     """vtop, vbottom and knee of the soft clip that the static transfer shows."""
@@ -258,12 +268,13 @@ def fit(folder, vdd, log):
 
     linear = np.abs(load_current) < 10e-3
     slope, offset = np.polyfit(dac[linear], output[linear], 1)
-    vos = (offset + slope * 1.5 - 1.5) / 2
+    vos = input_offset(offset + slope * 1.5)
     vtop, vbottom, knee = fit_clipping(offset + slope * dac, output, vdd)
 
     return {"a0": a0, "f1": f1, "f2": f2, "f3": f3, "vos": vos, "vdd0": vdd,
             "kx0": kx[0], "kx1": kx[1], "kx2": kx[2], "kp0": kp[0], "kp1": kp[1],
-            "iq": iq, "ifp": floors[0], "ifn": floors[1], "xp": xp, "xn": xn, "vk": vk, "levelmax": levelmax, "vtop": vtop, "vbottom": vbottom, "knee": knee}
+            "iq": iq, "ifp": floors[0], "ifn": floors[1], "xp": xp, "xn": xn, "vk": vk, "levelmax": levelmax,
+            "vtop": vtop, "vbottom": vbottom, "knee": knee}
 
 
 def model_card(parameters):

@@ -141,3 +141,8 @@ def test_model_table_needs_exactly_one_file(tmp_path):
         model_table(tmp_path, "sweep-model-thd-typical", "thd_power.csv")
     (folder / "thd_power.csv").write_text("power_mw,model_thd_db\n0.1,-92.00\n")
     assert model_table(tmp_path, "sweep-model-thd-typical", "thd_power.csv") == (["power_mw", "model_thd_db"], [["0.1", "-92.00"]])
+
+
+def test_input_offset_sign():
+    assert fit.input_offset(1.4999) == pytest.approx(5e-5)
+    assert fit.input_offset(1.5002) == pytest.approx(-1e-4)
