@@ -61,7 +61,7 @@ module mikora_amp(inp, inn, out, vdd, vss);
         I(stage1) <+ V(stage1) - a0 * input_error + ddt(V(stage1)) / (2 * `M_PI * f1);
 
         // The first stage swings no further than the supply either way. Without this, a
-        // gain of 10^7 winds it up to megavolts in clipping and Newton loses the point.
+        // DC gain near 10^8 winds it up to megavolts in clipping and Newton loses the point.
         swing = V(vdd, vss);
         I(stage1) <+ 1e6 * 0.1 * (softplus((V(stage1) - swing) / 0.1) - softplus((-swing - V(stage1)) / 0.1));
         I(stage2) <+ V(stage2) - V(stage1) + ddt(V(stage2)) / (2 * `M_PI * f2);

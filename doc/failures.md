@@ -242,7 +242,7 @@ The first model's operating point put OUT at 4.6 kV. With a DC gain of 5 x 10^7 
 nothing to bound it, the first stage wound up to megavolts while Newton searched, the
 soft clip then took the difference of two numbers of that size, and ngspice accepted a
 point that held no equation. The first stage now swings no further than the supply
-either way (a clamp of 10^5 S beyond it), and the drive's inversion level saturates at
+either way (a clamp of 10^6 S beyond it), and the drive's inversion level saturates at
 the level where the driving device carries 1.5 times the largest DC current of the fit.
 
 ## Model supply paths as raw derivatives
