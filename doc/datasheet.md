@@ -67,29 +67,33 @@ parked, OUT is held only by the clamp at VCMB, and VCMB floats, so the coupling
 capacitor keeps its charge. In SETTLE the stages start with the output clamped and the
 class-AB current ramps up from zero over about 20 us. READY rises with the release of
 the clamp, on the 98th rising clock edge after EN rises, and OUT and the supply
-current are settled within the wake-up time of the table below (108 us at typical).
+current are settled within the wake-up time of the table below (108 us at typical,
+wake bench on the extracted core, sign-off). The curve below is the same bench at
+typical, run by make datasheet.
 
 ![Wake-up at typical](datasheet_wake.png)
 
 ## Application notes
 
 - Hold EN low until VDD and VDDD are both valid. Both supply orders were run from rest
-  with EN low (make supply-order). OUT and the speaker stay within 0.7 mV of 0 V while
-  VDD ramps. With VDDD absent the level shifters sit nearer ON for up to 1.2 us of a
-  5 us VDD ramp, until VDD passes 1.16 to 1.25 V. This does not reach the speaker
-  (listed below as open).
+  with EN low (make supply-order, on the schematic). OUT and the speaker stay within
+  0.7 mV of 0 V while VDD ramps. With VDDD absent the level shifters sit nearer ON for
+  up to 1.2 us of a 5 us VDD ramp, until VDD passes 1.16 to 1.25 V. This does not
+  reach the speaker (listed below as open).
 - IN may sit at 0 V during OFF. The feedback switches cut Rin and Rf from INN while
   AMP_EN is low, so a DAC that sleeps at 0 V drains at most 0.015 nA from OUT and the
-  coupling capacitor keeps its charge (off_drain).
+  coupling capacitor keeps its charge (offdrain bench, extracted core, sign-off).
 - Mikora is stable into the 32 ohm headphone with 200 pF of cable and into 200 pF
-  alone, with 66 degrees of margin or more at every corner. At the 25 mA DC peaks on
-  3.0 V the outer loop keeps 70 degrees or more, but with the NMOS sinking 25 mA into
-  200 pF alone the inner Miller loop keeps only 40 degrees at typical and 31 at slow.
+  alone, with 66 degrees of margin or more at every corner (loop bench, extracted core,
+  sign-off). At the 25 mA DC peaks on 3.0 V the outer loop keeps 70 degrees or more,
+  but with the NMOS sinking 25 mA into 200 pF alone the inner Miller loop keeps only
+  40 degrees at typical and 31 at slow (make dcpeak, on the schematic).
 - VREF must be fed through 10 kohm. The 20 pF on chip and the 10 kohm filter the
   reference, which reaches the load with a gain of two.
-- The supply current in OFF is 0.013 uA at fast, 90 to 140 us after EN falls. At slow
-  it is still 12.9 uA 210 to 240 us after EN falls, through the floating class-AB
-  NMOS, and 1.1 uA 4 ms after a power-up with EN low.
+- The supply current in OFF is 0.013 uA at fast, 90 to 140 us after EN falls (pd bench,
+  extracted core, sign-off). At slow it is still 12.9 uA 210 to 240 us after EN falls,
+  through the floating class-AB NMOS, and 1.1 uA 4 ms after a power-up with EN low
+  (make pd-long and make supply-order, on the schematic).
 
 ## Electrical characteristics
 
@@ -155,24 +159,26 @@ Loop gain at Rf by Tian's probe, into the 32 ohm headphone with its cable and in
 
 ## Layout
 
-The core is drawn in 265.3 by 242.1 um (64,236 um2), with the input pair in common
-centroid, interleaved mirrors and the output devices' replica fingers inside their
-arrays. The bias, buffer, level shifters, gain resistors and clamp are not drawn yet.
+The core is drawn in 265.3 by 242.1 um (64,236 um2, make layout), with the input pair
+in common centroid, interleaved mirrors and the output devices' replica fingers inside
+their arrays. The bias, buffer, level shifters, gain resistors and clamp are not drawn yet.
 The sequencer goes through the stock OpenROAD flow of ihp-sg13g2 with 63 cells in a
 100 by 102 um core, with no routing violation and 698.9 ns of setup slack and 0.094 ns
-of hold slack at the slow and fast corners with a 5% derate (make flow).
+of hold slack at the slow and fast corners with a 5% derate (flow bench, sign-off).
 
 ![The drawn core](core_layout.png)
 
 ## Open items
 
 - The peak speaker current during wake-up is 1.97 mA at typical against the 1 mA
-  target.
+  target (wake bench, extracted core, sign-off).
 - The gate of the floating class-AB NMOS floats in OFF, which leaves 12.9 uA in OFF at
-  slow 210 to 240 us after EN falls.
+  slow 210 to 240 us after EN falls (make pd-long, schematic).
 - Above 10 mW the output devices and the driver's cascodes leave saturation at the
-  25 mA peaks on 3.0 V. THD at 10 mW stays below -75 dB there, also at ss, 85 C.
-- The design does not beat the planted slip by 6 dB at 1 MHz at slow.
+  25 mA peaks on 3.0 V (make dcpeak, schematic). THD at 10 mW stays below -75 dB
+  there, also at ss, 85 C (make thd-hot, extracted core).
+- The design does not beat the planted slip by 6 dB at 1 MHz at slow (51.2 against
+  54.6 dB, psrr bench and its faults check, extracted core).
 - With VDDD absent the level shifters sit nearer ON for up to 1.2 us while VDD ramps.
 
 signoff/pending in the repository lists every open item with its figures.
