@@ -55,7 +55,7 @@ row runs every corner at 3.0 V.
 | noise (stretch): output noise, 20 Hz to 20 kHz | at most 20 uVrms | 19.96 uVrms | | | extracted core | noise |
 | offset (reported): output offset, mean and 3 sigma of 30 samples | no limit | -6.7 to +6.4 mV | | | extracted core | psrr |
 | model_psrr_1k: the model's PSRR at 1 kHz against the transistors' | at most 3 dB | 0.14 dB | 0.09 dB | 0.54 dB | model, fitted on the extracted core | model |
-| thdn_1mw_model (stretch): the model's THD at 1 mW with the .noise estimate | at most -70 dB | -78.9 dB | -79.1 dB | -78.0 dB | model, with .noise on the extracted core | model |
+| thdn_1mw_model (stretch): the model's THD at 1 mW with the .noise estimate | at most -70 dB | -78.9 dB | -79.1 dB | -77.9 dB | model, with .noise on the extracted core | model |
 | sequencer_bench, sequencer_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | RTL in Icarus | seq |
 | flow_route, flow_setup, flow_hold: the routed sequencer, worst of the flow's slow and fast corners | 0, at least 0 ns, at least 0 ns | 0, 698.89 ns, 0.094 ns | | | routed sequencer | flow |
 
@@ -77,7 +77,7 @@ slow and fast on the extraction.
 
 The model bench also prints the model's PSRR at 1 kHz (85.17, 91.19 and 81.36 dB at
 typical, slow and fast, against the psrr deck's 85.30, 91.28 and 81.91 dB) and its THD
-at 1 mW on the corner's supply (-93.7, -85.6 and -90.9 dB). The output noise of its
+at 1 mW on the corner's supply (-92.8, -85.5 and -89.9 dB). The output noise of its
 .noise runs is 19.96, 17.38 and 21.98 uVrms.
 
 Three of the macro's fault entries plant one slip of the technique (VBP, and so PDRV,
@@ -444,32 +444,36 @@ sim` while working on them.
 
 ## Simulation cost
 
-One run of `signoff run signoff/mikora.toml` (the run of Results) ran every bench at
-its corners, eight ngspice runs at a time, one thread each, on this machine: 8 cores
-of an AMD EPYC with 23 GiB. It took 18.3 minutes wall and 110 CPU-minutes, with the
-30 mismatch samples of psrr and the three planted faults. The table gives each run's
-wall time (from the first to the last file of its run folder, so with seven other
-runs beside it) and ngspice's data rows summed over the bench's analyses (its
-`No. of Data Rows`). In a transient that stores from its start these are the
-accepted time points, the figure that compares between machines: the same bench has
-taken ten times as long on another machine. psrr, loop, noise and wake first settle
-their circuit from rest for 50 us and store only the last 0.5 us of it, so the
-points of that settling are not counted. Each bench simulates the extracted core,
-but startup, cmbuf and shift, which hold no part of it.
+One run of `signoff run signoff/mikora.toml` (the run of Results, inside `.ci/run`)
+ran every bench at its corners, eight runs at a time, one ngspice thread each, on this
+machine: 8 cores of an AMD EPYC with 23 GiB. Its spec check took 18.3 minutes and its
+faults check 4.5 minutes, with the 30 mismatch samples of psrr and the six planted
+faults. The table gives each run's wall time (from the first to the last file of its
+run folder, so with seven other runs beside it) and ngspice's data rows summed over
+the run's analyses (its `No. of Data Rows`). In a transient that stores from its start
+these are the accepted time points, the figure that compares between machines: the
+same bench has taken ten times as long on another machine. psrr, loop, noise, wake
+and model first settle their circuit from rest for 50 us and store only the last
+0.5 us of it, so the points of that settling are not counted. Each bench simulates the
+extracted core, but startup, cmbuf and shift, which hold no part of it, and seq and
+flow, which hold no circuit.
 
 | Bench | Analysis | Data rows, typical / slow / fast | Seconds, typical / slow / fast |
 |---|---|---|---|
-| func | transient from rest through the sequencer, 1.2 ms | 138,697 / 141,856 / 132,337 | 648 / 670 / 651 |
-| thd | transient from rest through the enables, 2.16 ms, on 3.0 V | 116,460 / 122,497 / 115,686 | 559 / 597 / 531 |
-| wake | operating point of RUN, then 400 us from rest through the sequencer | 92,447 / 90,301 / 89,379 | 480 / 478 / 493 |
-| pd | 300 us from rest, wake-up then EN low, at fast | 67,649 (fast) | 327 (fast) |
-| loop | ten AC runs and two 12 us steps | 15,453 / 15,455 / 15,391 | 93 / 99 / 112 |
-| psrr | operating point and AC to 10 MHz (and 30 samples at typical) | 153 / 153 / 153 | 24 / 27 / 21 |
-| noise | operating point and .noise, at typical | 114 | 22 |
-| shift | 120 us of the sequencer and the level shifters | 14,619 / 14,610 / 14,631 | 12 / 15 / 12 |
-| offdrain | 30 us in OFF | 504 / 520 / 491 | 4 / 4 / 3 |
+| func | transient from rest through the sequencer, 1.2 ms | 138,697 / 141,856 / 132,337 | 689 / 692 / 673 |
+| thd | transient from rest through the enables, 2.16 ms, on 3.0 V | 116,460 / 122,497 / 115,686 | 579 / 589 / 579 |
+| wake | operating point of RUN, then 400 us from rest through the sequencer | 92,447 / 90,301 / 89,379 | 519 / 506 / 514 |
+| pd | 300 us from rest, wake-up then EN low, at fast | 67,649 (fast) | 357 (fast) |
+| loop | ten AC runs and two 12 us steps | 15,453 / 15,455 / 15,391 | 96 / 103 / 110 |
+| model | the block deck (loop gains, supply transfers, DC transfers), psrr, noise, and the model's AC and 1 mW transient | 6,448 / 6,416 / 6,515 | 91 / 115 / 81 |
+| psrr | operating point and AC to 10 MHz (and 30 samples at typical) | 153 / 153 / 153 | 35 / 37 / 26 |
+| noise | operating point and .noise, at typical | 114 | 25 |
+| shift | 120 us of the sequencer and the level shifters | 14,619 / 14,610 / 14,631 | 15 / 14 / 13 |
+| offdrain | 30 us in OFF | 504 / 520 / 491 | 3 / 3 / 3 |
 | startup | operating point and 30 us | 3,062 / 3,057 / 3,061 | 1 / 1 / 1 |
 | cmbuf | operating points and AC | 446 / 446 / 446 | 1 / 1 / 1 |
+| seq | the sequencer's testbench and reset test in Icarus, once | | 1 |
+| flow | the sequencer through the stock OpenROAD flow, once (3 cores) | | 53 |
 
 A 1 MHz supply edge costs 26 to 35 accepted time points in thd and 52 to 70 in func,
 where the d_cosim instance makes ngspice lower its truncation tolerance (counted on

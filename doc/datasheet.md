@@ -139,9 +139,10 @@ transistors').
 
 THD against output power at 1 kHz on 3.0 V, from the model fitted at each corner and
 run in the macro's gain network, with the thd bench's own points on the extracted core
-(make sweeps, doc/sweeps). From 1 to 20 mW the model lies within 0.7 dB of the
-transistors. At 0.1 mW the two are 2.5 to 4.1 dB apart, where the harmonics at the load
-are a few microvolts. The table above takes THD from the transistors only.
+(make sweeps, doc/sweeps). At 10 and 20 mW the model lies within 0.8 dB of the
+transistors and at 1 mW within 1.5 dB. At 0.1 mW the two are 2.0 to 5.1 dB apart, where
+the harmonics at the load are a few microvolts. The table above takes THD from the
+transistors only.
 
 ![THD against output power](datasheet_thd_power.png)
 

@@ -16,21 +16,21 @@ THD on transistors against the model, on 3.0 V:
 
 | Corner | Point | Model | Transistors | Transistor run's wall time |
 |---|---|---|---|---|
-| typical | 0.1 mW, 1 kHz | -90.61 dB | -94.72 dB | 596 s |
-| typical | 1 mW, 1 kHz | -87.55 dB | -87.94 dB | 602 s |
-| typical | 20 mW, 1 kHz | -75.74 dB | -76.36 dB | 631 s |
-| typical | 10 mW, 1 kHz | -78.65 dB | -79.10 dB | 600 s |
-| typical | 10 mW, 5 kHz | -79.24 dB | -79.45 dB | 573 s |
-| slow | 0.1 mW, 1 kHz | -92.96 dB | -90.43 dB | 590 s |
-| slow | 1 mW, 1 kHz | -85.58 dB | -86.07 dB | 624 s |
+| typical | 0.1 mW, 1 kHz | -89.58 dB | -94.72 dB | 596 s |
+| typical | 1 mW, 1 kHz | -87.30 dB | -87.94 dB | 602 s |
+| typical | 20 mW, 1 kHz | -75.73 dB | -76.36 dB | 631 s |
+| typical | 10 mW, 1 kHz | -78.63 dB | -79.10 dB | 600 s |
+| typical | 10 mW, 5 kHz | -79.21 dB | -79.45 dB | 573 s |
+| slow | 0.1 mW, 1 kHz | -92.42 dB | -90.43 dB | 590 s |
+| slow | 1 mW, 1 kHz | -85.53 dB | -86.07 dB | 624 s |
 | slow | 20 mW, 1 kHz | -73.39 dB | -74.08 dB | 586 s |
-| slow | 10 mW, 1 kHz | -76.36 dB | -76.95 dB | 529 s |
-| slow | 10 mW, 5 kHz | -76.79 dB | -77.11 dB | 505 s |
-| fast | 0.1 mW, 1 kHz | -83.21 dB | -87.02 dB | 459 s |
-| fast | 1 mW, 1 kHz | -89.07 dB | -89.74 dB | 594 s |
-| fast | 20 mW, 1 kHz | -79.43 dB | -80.11 dB | 477 s |
-| fast | 10 mW, 1 kHz | -82.24 dB | -82.56 dB | 453 s |
-| fast | 10 mW, 5 kHz | -83.19 dB | -83.22 dB | 472 s |
+| slow | 10 mW, 1 kHz | -76.35 dB | -76.95 dB | 529 s |
+| slow | 10 mW, 5 kHz | -76.80 dB | -77.11 dB | 505 s |
+| fast | 0.1 mW, 1 kHz | -82.67 dB | -87.02 dB | 459 s |
+| fast | 1 mW, 1 kHz | -88.28 dB | -89.74 dB | 594 s |
+| fast | 20 mW, 1 kHz | -79.39 dB | -80.11 dB | 477 s |
+| fast | 10 mW, 1 kHz | -82.14 dB | -82.56 dB | 453 s |
+| fast | 10 mW, 5 kHz | -83.06 dB | -83.22 dB | 472 s |
 
 PSRR at the load, transistors against the model:
 
@@ -43,7 +43,7 @@ PSRR at the load, transistors against the model:
 | slow | 205 Hz | 91.32 dB | 91.49 dB |
 | slow | 1.04 kHz | 91.18 dB | 91.27 dB |
 | slow | 19.1 kHz | 82.34 dB | 79.85 dB |
-| slow | 1 MHz | 50.44 dB | 51.22 dB |
+| slow | 1 MHz | 50.45 dB | 51.22 dB |
 | fast | 205 Hz | 81.44 dB | 81.99 dB |
 | fast | 1.04 kHz | 81.36 dB | 81.90 dB |
 | fast | 19.1 kHz | 76.30 dB | 75.55 dB |
