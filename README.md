@@ -25,10 +25,11 @@ bias ─► IB_IN, IB_DRV, IB_AB, IB_CM (10 uA sinks)
 ## Results
 
 Every figure in this section comes from one run of `signoff run signoff/mikora.toml`
-by `.ci/run` on a clean clone, on the commit that brought the sweeps to doc/sweeps, on
-this machine. The circuits are the same as at the last circuit change (the driver's
-sink bias live in BIAS), and every transistor figure below is the same as in the run
-after that change to the last printed digit. Each bench simulates Magic's extraction
+by `.ci/run` on a clean clone of commit e5138bf (later commits change only documents), on
+this machine. The circuits are electrically those of the last circuit change (the
+driver's sink bias live in BIAS). The level shifters and the gain network have since
+been written as subcircuits of the same devices, and every transistor figure below is
+the same as in the run after that change, to the last printed digit. Each bench simulates Magic's extraction
 of the drawn core (capacitance only) with the bias, the buffer and the level shifters
 as schematics; `benches/extracted_runs.py` lists the core's netlist in every run
 folder of that run. signoff labels these rows "met on the schematic", because part of
@@ -446,8 +447,8 @@ sim` while working on them.
 
 One run of `signoff run signoff/mikora.toml` (the run of Results, inside `.ci/run`)
 ran every bench at its corners, eight runs at a time, one ngspice thread each, on this
-machine: 8 cores of an AMD EPYC with 23 GiB. Its spec check took 18.3 minutes and its
-faults check 4.5 minutes, with the 30 mismatch samples of psrr and the six planted
+machine: 8 cores of an AMD EPYC with 23 GiB. Its spec check took 15.4 minutes and its
+faults check 4.2 minutes, with the 30 mismatch samples of psrr and the six planted
 faults. The table gives each run's wall time (from the first to the last file of its
 run folder, so with seven other runs beside it) and ngspice's data rows summed over
 the run's analyses (its `No. of Data Rows`). In a transient that stores from its start
@@ -460,29 +461,31 @@ flow, which hold no circuit.
 
 | Bench | Analysis | Data rows, typical / slow / fast | Seconds, typical / slow / fast |
 |---|---|---|---|
-| func | transient from rest through the sequencer, 1.2 ms | 138,697 / 141,856 / 132,337 | 689 / 692 / 673 |
-| thd | transient from rest through the enables, 2.16 ms, on 3.0 V | 116,460 / 122,497 / 115,686 | 579 / 589 / 579 |
-| wake | operating point of RUN, then 400 us from rest through the sequencer | 92,447 / 90,301 / 89,379 | 519 / 506 / 514 |
-| pd | 300 us from rest, wake-up then EN low, at fast | 67,649 (fast) | 357 (fast) |
-| loop | ten AC runs and two 12 us steps | 15,453 / 15,455 / 15,391 | 96 / 103 / 110 |
-| model | the block deck (loop gains, supply transfers, DC transfers), psrr, noise, and the model's AC and 1 mW transient | 6,448 / 6,416 / 6,515 | 91 / 115 / 81 |
-| psrr | operating point and AC to 10 MHz (and 30 samples at typical) | 153 / 153 / 153 | 35 / 37 / 26 |
-| noise | operating point and .noise, at typical | 114 | 25 |
-| shift | 120 us of the sequencer and the level shifters | 14,619 / 14,610 / 14,631 | 15 / 14 / 13 |
+| func | transient from rest through the sequencer, 1.2 ms | 138,697 / 141,856 / 132,337 | 649 / 664 / 633 |
+| thd | transient from rest through the enables, 2.16 ms, on 3.0 V | 116,460 / 122,497 / 115,686 | 520 / 542 / 526 |
+| wake | operating point of RUN, then 400 us from rest through the sequencer | 92,447 / 90,301 / 89,379 | 409 / 400 / 395 |
+| pd | 300 us from rest, wake-up then EN low, at fast | 67,649 (fast) | 280 (fast) |
+| loop | ten AC runs and two 12 us steps | 15,453 / 15,455 / 15,391 | 88 / 92 / 88 |
+| model | the block deck (loop gains, supply transfers, DC transfers), psrr, noise, and the model's AC and 1 mW transient | 6,448 / 6,416 / 6,515 | 76 / 105 / 77 |
+| psrr | operating point and AC to 10 MHz (and 30 samples at typical) | 153 / 153 / 153 | 32 / 31 / 27 |
+| noise | operating point and .noise, at typical | 114 | 21 |
+| shift | 120 us of the sequencer and the level shifters | 14,619 / 14,610 / 14,631 | 12 / 10 / 11 |
 | offdrain | 30 us in OFF | 504 / 520 / 491 | 3 / 3 / 3 |
 | startup | operating point and 30 us | 3,062 / 3,057 / 3,061 | 1 / 1 / 1 |
 | cmbuf | operating points and AC | 446 / 446 / 446 | 1 / 1 / 1 |
 | seq | the sequencer's testbench and reset test in Icarus, once | | 1 |
-| flow | the sequencer through the stock OpenROAD flow, once (3 cores) | | 53 |
+| flow | the sequencer through the stock OpenROAD flow, once (3 cores) | | 49 |
 
 A 1 MHz supply edge costs 26 to 35 accepted time points in thd and 52 to 70 in func,
 where the d_cosim instance makes ngspice lower its truncation tolerance (counted on
 the schematic). On the schematic, in runs side by side, thd kept its count of points
 and took half the time (see Layout).
 
-`.ci/run` on a clean clone beside the project, with an empty HOME, on the commit
-that wrote these results, took 16.1 minutes wall and 98 CPU-minutes on the same
-machine, alone on it, and gave the same figures to the last printed digit.
+That run was the whole `.ci/run` on a clean clone beside the project, with an empty
+HOME, on commit e5138bf (later commits change only documents). It took 20.8 minutes
+wall and 111 CPU-minutes on the same machine, alone on it. An earlier run of it on the
+commit before, with the model's sweeps running beside it, gave the same figures to the
+last printed digit.
 
 ## Ports
 
