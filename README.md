@@ -431,14 +431,14 @@ the same list. On the drawn core it reads `SIGNOFF PASS`.
 `signoff run` leaves out a bench that no row reads, so these make targets run such
 benches through `signoff sim`, outside CI:
 
-| Target | Bench | Wall time, two runs at a time | Results in |
+| Target | Bench | Wall time | Results in |
 |---|---|---|---|
-| `make paths` | supply transfer from each block's pin to the load | 30 s | Supply paths to the load |
-| `make dcpeak` | 25 mA DC peaks on 3.0 V: headroom, crossover current, loop margins | 2 min | Output peaks and low levels |
-| `make thd-levels` | thd at 1 mW and 0.1 mW on 3.0 V, six runs | 11 min | Output peaks and low levels |
+| `make paths` | supply transfer from each block's pin to the load | 30 s, two runs at a time | Supply paths to the load |
+| `make dcpeak` | 25 mA DC peaks on 3.0 V: headroom, crossover current, loop margins | 2 min, two runs at a time | Output peaks and low levels |
+| `make thd-levels` | thd at 1 mW and 0.1 mW on 3.0 V, six runs | 11 min, two runs at a time | Output peaks and low levels |
 | `make thd-hot` | thd at 10 mW at ss, 85 C, 3.0 V, one run | 7 min | Output peaks and low levels |
-| `make sweeps` | the model's THD and PSRR sweeps at each corner, with 15 thd runs on transistors | about 60 min, four runs at a time | doc/sweeps |
-| `make datasheet` | a wake run at typical, then the datasheet's curves from doc/sweeps | 9 min | doc/datasheet.md |
+| `make sweeps` | the model's THD and PSRR sweeps at each corner, with 15 thd runs on transistors | 38 min for six model runs and twelve thd runs, four at a time; the three 1 mW thd runs took 10 min more | doc/sweeps |
+| `make datasheet` | a wake run at typical, then the datasheet's curves from doc/sweeps | 7 min | doc/datasheet.md |
 
 `make model`, `make flow` and `make seq` run the benches of those rows through `signoff
 sim` while working on them.
