@@ -63,14 +63,18 @@ def assemble(deck, folder, header, netlist, params=()):
             f'.include "{netlist}"', *body, *corner, *(f".param {param}" for param in params)]
 
 
-def simulate(lines, name, folder):
-    """Runs one deck in the run folder; False, with the reason on stderr, where ngspice failed."""
+def simulate(lines, name, folder, echo=True):
+    """Runs one deck in the run folder; False, with the reason on stderr, where ngspice failed.
+
+    echo prints ngspice's log, whose echoed figures a bench then reports as its own.
+    """
     run_deck = folder / f"{name}.sp"
     run_deck.write_text(link_cosim("\n".join([*lines, ".end", ""]), folder))
     done = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    print(log)
+    if echo:
+        print(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
         print(f"error: {name}.sp failed at {os.environ.get('SIGNOFF_CORNER')}; see {folder / (name + '.log')}", file=sys.stderr)
         return False

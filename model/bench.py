@@ -12,19 +12,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.run_decks import flatten  # noqa: E402
+from benches.run_decks import flatten, simulate  # noqa: E402
 from measure.fourier import amplitude, thd_db  # noqa: E402
 from measure.psrr import psrr_db  # noqa: E402
 from measure.table import MeasureError, figure, read  # noqa: E402
 from model import fit  # noqa: E402
 
 SETTLED = ["--settle-us", "50", "--preset", "v(out)=1.5 v(load)=0"]
-AUDIO_BAND = (20.0, 20e3)
 
 
 class BenchError(Exception):
@@ -64,13 +61,8 @@ def model_run(deck, folder, name, parameters):
     lines = flatten(ROOT / deck)
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    text = [f"* {deck}, model", header, *body, *(f".param {key}={value}" for key, value in parameters.items()),
-            ".end", ""]
-    (folder / f"{name}.sp").write_text("\n".join(text))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
+    text = [f"* {deck}, model", header, *body, *(f".param {key}={value}" for key, value in parameters.items())]
+    if not simulate(text, name, folder, echo=False):
         raise BenchError(f"{name}.sp failed; see {folder / (name + '.log')}")
 
 
@@ -96,6 +88,13 @@ def model_thd(folder, vdd, level, tone=1e3):
     return thd_db(*window), amplitude(*window)
 
 
+def transistor_psrr(folder):
+    """The psrr deck's table at the corner; the deck writes none when its bias or idle point is void."""
+    transistors("benches/psrr.sp", folder)
+    data = read(folder / "psrr.txt", ["v(vdd)", "v(load)"], complex_values=True)
+    return data["frequency"], data["v(vdd)"], data["v(load)"]
+
+
 def fitted(folder, vdd):
     log = transistors("model/blocks.sp", folder)
     parameters = fit.fit(folder, vdd, log)
@@ -114,10 +113,7 @@ def main(argv=None):
     try:
         parameters = fitted(folder, vdd)
 
-        # The psrr deck writes no table when its bias or idle point is void.
-        transistors("benches/psrr.sp", folder)
-        data = read(folder / "psrr.txt", ["v(vdd)", "v(load)"], complex_values=True)
-        transistor_1k = psrr_db(data["frequency"], data["v(vdd)"], data["v(load)"], 1e3)
+        transistor_1k = psrr_db(*transistor_psrr(folder), 1e3)
 
         noise_log = transistors("benches/noise.sp", folder)
         noise_uvrms = echoed(noise_log, "vn_uvrms")

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.table import MeasureError, read  # noqa: E402
-from model.bench import BenchError, fitted, model_psrr, model_thd, transistors  # noqa: E402
+from model.bench import BenchError, fitted, model_psrr, model_thd, transistor_psrr  # noqa: E402
 
 POWERS_MW = [0.1, 0.2, 0.5, 1, 2, 5, 10, 15, 20]
 TONES_HZ = [20, 50, 100, 200, 500, 1000, 2000, 5000, 10000]
@@ -40,12 +40,11 @@ def thd_sweeps(folder, vdd):
 def psrr_sweep(folder, vdd):
     frequency, supply, load = model_psrr(folder, vdd)
     model = 20 * np.log10(np.abs(supply / load))
-    transistors("benches/psrr.sp", folder)
-    data = read(folder / "psrr.txt", ["v(vdd)", "v(load)"], complex_values=True)
-    measured = 20 * np.log10(np.abs(data["v(vdd)"] / data["v(load)"]))
-    inside = (data["frequency"] >= frequency[0]) & (data["frequency"] <= frequency[-1] * (1 + 1e-9))
+    measured_frequency, measured_supply, measured_load = transistor_psrr(folder)
+    measured = 20 * np.log10(np.abs(measured_supply / measured_load))
+    inside = (measured_frequency >= frequency[0]) & (measured_frequency <= frequency[-1] * (1 + 1e-9))
     # Both on the model's grid, interpolated on a log scale.
-    on_grid = np.interp(np.log10(frequency), np.log10(data["frequency"][inside]), measured[inside])
+    on_grid = np.interp(np.log10(frequency), np.log10(measured_frequency[inside]), measured[inside])
     write(folder / "psrr.csv", ["frequency_hz", "model_psrr_db", "transistor_psrr_db"],
           [(f"{f:.6g}", f"{m:.2f}", f"{t:.2f}") for f, m, t in zip(frequency, model, on_grid)])
 
