@@ -1,4 +1,4 @@
-current drawn from the coupling capacitor in OFF while the DAC sleeps at 0 V
+current from OUT into Rf in OFF while the DAC sleeps at 0 V
 
 .include ../circuits/mikora.spice
 .include board.inc

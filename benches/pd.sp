@@ -1,4 +1,4 @@
-supply current after power-down from RUN
+VDD current after power-down from RUN
 
 .include ../circuits/mikora.spice
 .include sequencer.inc

@@ -252,7 +252,7 @@ WAKE = [
     ("Quiescent current (mA)", "iq_ma"),
     ("Final OUT (V)", "out_final", 1, 5),
 ]
-OFF_DRAIN = [("Current from OUT in OFF with IN at 0 V (nA)", "drain_na")]
+OFF_DRAIN = [("Current from OUT into Rf in OFF with IN at 0 V (nA)", "drain_na")]
 RAIL = [
     ("OUT in the first us, lowest (V)", "out_start_min"),
     ("Time to that dip (ns)", "out_start_ns"),

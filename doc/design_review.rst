@@ -217,3 +217,9 @@ sink bias live in BIAS, on the extracted core.
      - The rail-ramp note now describes the 5 us ramp from 0 V, with runs of slower
        rails; the longer power-down figures come from make pd-long.
      - failure notes; make rail-ramps; make pd-long
+   * - 23
+     - Three figures were stated more widely than their runs measured.
+     - low
+     - The supply-order figure names the DAC and VREF rising with VDD; off_drain is
+       the current into Rf alone; power_down is VDD's current alone.
+     - README results; datasheet

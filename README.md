@@ -49,7 +49,7 @@ row runs every corner at 3.0 V.
 | pm_load: phase margin, 32 ohm with 200 pF | at least 50 deg | 68.5 deg | 69.8 deg | 66.5 deg | extracted core | loop |
 | pm_cap: phase margin, 200 pF alone | at least 50 deg | 74.7 deg | 76.1 deg | 72.8 deg | extracted core | loop |
 | wake: enable edge to settled output and current | at most 200 us | 107.8 us | 133.2 us | 95.2 us | extracted core | wake |
-| power_down: supply current in OFF, bound at fast | at most 2 uA | | | 0.013 uA | extracted core | pd |
+| power_down: VDD current in OFF (VDDD's current not in it), bound at fast | at most 2 uA | | | 0.013 uA | extracted core | pd |
 | iq: quiescent supply current | at most 1.2 mA | 0.824 mA | | | extracted core | wake |
 | bias_startup: bias start-up | at most 20 us | 0.17 us | 0.33 us | 0.13 us | schematic (no core in the bench) | startup |
 | cmbuf_pm: buffer phase margin | at least 50 deg | 94.7 deg | 93.3 deg | 96.2 deg | schematic (no core in the bench) | cmbuf |
@@ -70,7 +70,7 @@ The project adds rows of its own in `signoff/mikora.toml`, from the same run:
 | iq_mismatch: quiescent current, worst of 30 samples | at most 1.2 mA | 0.963 mA | | | extracted core | psrr |
 | class_ab_spread (reported): output stage's idle current, sigma over mean of 30 samples | no limit | 10.7% | | | extracted core | psrr |
 | shifter_dark: shifter outputs to OFF with VDDD absent | at most 1000 ns | 78 ns | 65 ns | 90 ns | schematic (no core in the bench) | shift |
-| off_drain: current out of OUT in OFF with IN at 0 V | at most 10 nA | 6e-5 nA | 6e-5 nA | 0.015 nA | extracted core | offdrain |
+| off_drain: current from OUT into Rf in OFF with IN at 0 V | at most 10 nA | 6e-5 nA | 6e-5 nA | 0.015 nA | extracted core | offdrain |
 
 `signoff run signoff/mikora_core.toml` judges the drawn core alone (see Layout) and
 ends `SIGNOFF PASS`; its row core_pm_cap reads 74.7, 76.1 and 72.8 degrees at typical,
@@ -101,9 +101,9 @@ is -87.5, -77.1 and -95.5 dB at typical, slow and fast.
 The pd bench's window (90 to 140 us after EN falls) still holds floating nodes
 settling by leakage at typical. `make pd-long` runs the pd bench to 400 us at the
 three corners, outside CI, on the schematic; its figures are in the note Runs outside
-CI, section Power-down over 240 us. At slow, which no row bounds, the OFF current is
-still 12.9 uA 210 to 240 us after the edge, through the floating class-AB NMOS (the
-pending list, off_current_cold).
+CI, section Power-down over 240 us. At slow, which no row bounds, the VDD current in
+OFF is still 12.9 uA 210 to 240 us after the edge, through the floating class-AB
+NMOS (the pending list, off_current_cold).
 
 ## Layout
 

@@ -183,7 +183,7 @@ wake_asleep is the wake bench with the DAC at 0 V through OFF. It returns to 1.5
 capacitor, the sequencer and the RUN operating point that gives the final values are
 those of the wake bench, and the wake-up time is counted from EN by the same
 measurement. The table sets it beside the wake bench at the same corners, and beside
-offdrain, which measures the current that leaves OUT in OFF while IN sits at 0 V.
+offdrain, which measures the current from OUT into Rf in OFF while IN sits at 0 V.
 
 <!-- begin wake_dac_asleep: written by benches/record_tables.py -->
 Commands:
@@ -209,7 +209,7 @@ Commands:
 
 | Figure | offdrain typical | offdrain slow | offdrain fast |
 |---|---|---|---|
-| Current from OUT in OFF with IN at 0 V (nA) | 5.60e-05 | 5.87e-05 | 0.0149 |
+| Current from OUT into Rf in OFF with IN at 0 V (nA) | 5.60e-05 | 5.87e-05 | 0.0149 |
 <!-- end wake_dac_asleep -->
 
 - The feedback switches hold the capacitor while the DAC sleeps: it reads 1.4999 V
@@ -219,9 +219,10 @@ Commands:
   0.97 and 0.59 mA, and the output settles 108, 133 and 95 us after EN against 108,
   133 and 95 us. Both benches miss the 1 mA target of the peak current at typical,
   and wake_asleep misses it by 0.08 mA at slow (Design failures, section Open).
-- The run holds the DAC at 0 V for 40 us only. Over a longer OFF the capacitor loses
-  what offdrain measures: 0.015 nA at fast takes 0.24 mV from 220 uF in an hour, and
-  at typical and slow the loss is under 1 uV.
+- The run holds the DAC at 0 V for 40 us only. offdrain's figure is the current into
+  Rf alone. OUT also leaks in OFF through the parked output stage and the clamp, and no
+  bench here measures that current, so the capacitor's hold over a longer OFF is not
+  given by these runs.
 
 ## Supply ramps
 

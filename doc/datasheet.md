@@ -76,10 +76,12 @@ typical, run by make datasheet.
 ## Application notes
 
 - Hold EN low until VDD and VDDD are both valid. Both supply orders were run from rest
-  with EN low (make supply-order, on the schematic). OUT and the speaker stay within
-  0.7 mV of 0 V while VDD ramps. With VDDD absent the level shifters sit nearer ON for
-  up to 1.2 us of a 5 us VDD ramp, until VDD passes 1.16 to 1.25 V. This does not
-  reach the speaker (listed below as open).
+  with EN low and with the DAC and VREF rising together with VDD (make supply-order,
+  on the schematic). OUT and the speaker then stay within 0.7 mV of 0 V while VDD
+  ramps. With IN and VREF already at 1.5 V as VDD rises, which no bench of ours runs,
+  OUT and the speaker go beyond 0.7 mV. With VDDD absent the level shifters sit nearer
+  ON for up to 1.2 us of a 5 us VDD ramp, until VDD passes 1.16 to 1.25 V. This does
+  not reach the speaker (listed below as open).
 - IN may sit at 0 V during OFF. The feedback switches cut Rin and Rf from INN while
   AMP_EN is low, so a DAC that sleeps at 0 V drains at most 0.015 nA from OUT and the
   coupling capacitor keeps its charge (offdrain bench, extracted core, sign-off).
@@ -90,10 +92,11 @@ typical, run by make datasheet.
   40 degrees at typical and 31 at slow (make dcpeak, on the schematic).
 - VREF must be fed through 10 kohm. The 20 pF on chip and the 10 kohm filter the
   reference, which reaches the load with a gain of two.
-- The supply current in OFF is 0.013 uA at fast, 90 to 140 us after EN falls (pd bench,
-  extracted core, sign-off). At slow it is still 12.9 uA 210 to 240 us after EN falls,
-  through the floating class-AB NMOS, and 1.1 uA 4 ms after a power-up with EN low
-  (make pd-long and make supply-order, on the schematic).
+- The VDD current in OFF is 0.013 uA at fast, 90 to 140 us after EN falls (pd bench,
+  extracted core, sign-off). VDDD's current in OFF (the level shifters' inputs and the
+  sequencer's logic) is not in that figure. At slow the VDD current is still 12.9 uA
+  210 to 240 us after EN falls, through the floating class-AB NMOS, and 1.1 uA 4 ms
+  after a power-up with EN low (make pd-long and make supply-order, on the schematic).
 
 ## Electrical characteristics
 
@@ -119,7 +122,7 @@ model. The run names the bench and the command that made it. "Sign-off" is the r
 | Wake-up time | EN edge to settled OUT and supply current | 95.2 us | 107.8 us | 133.2 us | at most 200 us | extracted core | wake, sign-off |
 | Peak speaker current during wake-up | | 0.59 mA | 1.97 mA | 1.97 mA | 1 mA target, missed at typical | extracted core | wake, sign-off |
 | Quiescent supply current | RUN, idle | | 0.824 mA | | at most 1.2 mA | extracted core | wake, sign-off |
-| Supply current in OFF | 90 to 140 us after EN falls, fast | | | 0.013 uA | at most 2 uA | extracted core | pd, sign-off |
+| VDD current in OFF | 90 to 140 us after EN falls, fast, VDDD's current not included | | | 0.013 uA | at most 2 uA | extracted core | pd, sign-off |
 | Output noise | 20 Hz to 20 kHz, at the load | 17.4 uVrms | 19.96 uVrms | 22.0 uVrms | at most 20 uVrms at typical (stretch) | extracted core, .noise | noise (typical) and model bench (all corners), sign-off |
 | Output offset | mean and 3 sigma of 30 mismatch samples | -6.7 mV | | 6.4 mV | reported | extracted core | psrr, sign-off |
 | Bias start-up | from BIAS_EN | 0.13 us | 0.17 us | 0.33 us | at most 20 us | schematic | startup, sign-off |
